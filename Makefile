@@ -10,7 +10,9 @@ LEAVES := prot tgate ota bias precharge
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists cosim test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim test check clean
 .SECONDEXPANSION:
 
 all: netlists cosim
@@ -36,6 +38,10 @@ cosim:
 
 test: all
 	$(PYTHON) -m unittest discover -s tests -v
+
+# project tests, then every sign-off configuration whole
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -22,3 +22,9 @@ xcs out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .subckt ctl_drive in out vdd vss
 xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
 .ends ctl_drive
+
+* sensor: a dc level behind its 10 kOhm source impedance, which lies off chip
+.subckt sensor in vss level=0.3
+vsource source vss {level}
+rsource source in 10k
+.ends sensor

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file with a header row and `columns` numbers a row."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) != columns:
+            raise MeasureError(f"{path}: header has {len(header)} columns, expected {columns}")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    for before, after in zip(rows, rows[1:]):
+        if after[0] <= before[0]:
+            raise MeasureError(f"{path}: the scale does not rise at {after[0]:g}")
+    return [list(column) for column in zip(*rows)]
+
+
+def interpolate(x, y, at):
+    """Linear interpolation of y at x = at, within the sampled range."""
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:g} lies outside the run ({x[0]:g} to {x[-1]:g})")
+    for index in range(1, len(x)):
+        if x[index] >= at:
+            span = x[index] - x[index - 1]
+            share = (at - x[index - 1]) / span
+            return y[index - 1] + share * (y[index] - y[index - 1])
+    return y[-1]
+
+
+def settle_time(time, value, start, band, window):
+    """Time from `start` until `value` stays within `band` of its final value.
+
+    The final value is the mean over the last `window` of the run, which must
+    itself be flat to within half the band, or the run was too short to judge.
+    """
+    end = time[-1]
+    if start >= end - window:
+        raise MeasureError(f"start {start:g} leaves no final window before {end:g}")
+    tail = [v for t, v in zip(time, value) if t >= end - window]
+    final = sum(tail) / len(tail)
+    if max(tail) - min(tail) > band / 2:
+        raise MeasureError(
+            f"the output still moves by {max(tail) - min(tail):.3g} in the last {window:g}, "
+            f"so it has not settled")
+
+    # find the last sample outside the band
+    last_out = None
+    for index, (t, v) in enumerate(zip(time, value)):
+        if t >= start and abs(v - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0, final
+
+    # interpolate the band crossing after it
+    t0, v0 = time[last_out], abs(value[last_out] - final)
+    t1, v1 = time[last_out + 1], abs(value[last_out + 1] - final)
+    crossing = t0 + (v0 - band) / (v0 - v1) * (t1 - t0)
+    return crossing - start, final
+
+
+def tian_loop_gain(voltage_out, voltage_in, probe_current):
+    """Loop gain from Tian's two injections at one frequency.
+
+    voltage_out and voltage_in are the break's driven side (the OTA output) and
+    its return side (toward the inverting input) with 1 V injected in series;
+    probe_current is the current of that series source, positive from its
+    plus terminal through the source, with 1 A injected into the return side.
+    """
+    voltage_ratio = -voltage_out / voltage_in
+    forward = -probe_current
+    current_ratio = -forward / (forward + 1)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_figures(frequency, gain):
+    """DC gain, unity-gain frequency and phase margin of a loop gain."""
+    magnitude = [abs(value) for value in gain]
+    phase = [cmath.phase(value) for value in gain]
+
+    # unwrap the phase
+    unwrapped = [phase[0]]
+    for value in phase[1:]:
+        step = value - unwrapped[-1]
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        unwrapped.append(unwrapped[-1] + step)
+    if abs(unwrapped[0]) > math.pi / 2:
+        raise MeasureError(
+            f"the loop gain starts at {math.degrees(unwrapped[0]):.0f} deg, so the feedback is not negative")
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the first frequency")
+
+    # first fall through unity, in log frequency
+    for index in range(1, len(gain)):
+        if magnitude[index] <= 1 < magnitude[index - 1]:
+            x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+            y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+            share = y0 / (y0 - y1)
+            unity = 10 ** (x0 + share * (x1 - x0))
+            phase_at = unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
+            margin = 180 + math.degrees(phase_at)
+            return 20 * math.log10(magnitude[0]), unity, margin
+    raise MeasureError("the loop gain never falls through unity")
+
+
+def ready_errors(time, output, ready, levels, threshold):
+    """Output error at each rising edge of ready, against the expected levels in order."""
+    edges = []
+    for index in range(1, len(time)):
+        if ready[index - 1] < threshold <= ready[index]:
+            share = (threshold - ready[index - 1]) / (ready[index] - ready[index - 1])
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    if len(edges) != len(levels):
+        raise MeasureError(f"ready rose {len(edges)} times, expected {len(levels)}")
+    return [interpolate(time, output, edge) - level for edge, level in zip(edges, levels)]
+
+
+def run_folder_path(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="whelkmux bench measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("settle", help="settling time of v(out) from a start time")
+    settle.add_argument("data")
+    settle.add_argument("--name", required=True)
+    settle.add_argument("--start", type=float, required=True)
+    settle.add_argument("--band", type=float, default=1e-3)
+    settle.add_argument("--window", type=float, default=0.5e-6)
+
+    loop = commands.add_parser("loop", help="Tian loop gain from two AC runs")
+    loop.add_argument("voltage_run")
+    loop.add_argument("current_run")
+
+    scan = commands.add_parser("scan", help="worst output error at the rising edges of ready")
+    scan.add_argument("data")
+    scan.add_argument("--levels", required=True, help="expected level at each ready, comma separated")
+    scan.add_argument("--repeat", type=int, default=1)
+    scan.add_argument("--threshold", type=float, help="ready threshold (default: half of SIGNOFF_VDD)")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "settle":
+            time, value = read_table(run_folder_path(arguments.data), 2)
+            seconds, final = settle_time(time, value, arguments.start, arguments.band, arguments.window)
+            print(f"note: final value {final:.6f} V")
+            print(f"{arguments.name} = {seconds * 1e6:.6g}")
+
+        elif arguments.command == "loop":
+            frequency, out_re, out_im, in_re, in_im = read_table(run_folder_path(arguments.voltage_run), 5)
+            frequency2, current_re, current_im = read_table(run_folder_path(arguments.current_run), 3)
+            if frequency != frequency2:
+                raise MeasureError("the two AC runs have different frequencies")
+            gain = [
+                tian_loop_gain(complex(a, b), complex(c, d), complex(e, f))
+                for a, b, c, d, e, f in zip(out_re, out_im, in_re, in_im, current_re, current_im)
+            ]
+            dc_gain, unity, margin = loop_figures(frequency, gain)
+            print(f"dc_gain_db = {dc_gain:.4g}")
+            print(f"ugf_mhz = {unity / 1e6:.4g}")
+            print(f"phase_margin_deg = {margin:.4g}")
+
+        elif arguments.command == "scan":
+            time, output, ready = read_table(run_folder_path(arguments.data), 3)
+            levels = [float(level) for level in arguments.levels.split(",")] * arguments.repeat
+            threshold = arguments.threshold
+            if threshold is None:
+                if "SIGNOFF_VDD" not in os.environ:
+                    raise MeasureError("no --threshold and no SIGNOFF_VDD to take half of")
+                threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+            errors = ready_errors(time, output, ready, levels, threshold)
+            for number, error in enumerate(errors):
+                print(f"note: ready {number} error {error * 1e3:+.3f} mV")
+            print(f"worst_error_mv = {max(abs(error) for error in errors) * 1e3:.4g}")
+
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

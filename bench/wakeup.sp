@@ -1,0 +1,49 @@
+wakeup: whelkmux wake-up from en with 0.6 V on in0
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/mux8.spice
+.include $ROOT/spice/whelkmux.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vsupref 0 {vdd}
+
+* bias reference
+xref ibias vsupref 0 ibias_ref
+
+* sensors, in0 at 0.6 V
+xs0 in0 0 sensor level=0.6
+xs1 in1 0 sensor level=0.15
+xs2 in2 0 sensor level=0.3
+xs3 in3 0 sensor level=0.45
+xs4 in4 0 sensor level=0.2
+xs5 in5 0 sensor level=0.35
+xs6 in6 0 sensor level=0.5
+xs7 in7 0 sensor level=0.25
+
+* controls: en and sel0 rise together, as the sequencer drives them
+ven enc 0 pwl(0 0 3u 0 3.001u {vdd})
+vsel0 sel0c 0 pwl(0 0 3u 0 3.001u {vdd})
+vlow lowc 0 0
+xden enc en vdrv 0 ctl_drive
+xds0 sel0c sel0 vdrv 0 ctl_drive
+xds1 lowc sel1 vdrv 0 ctl_drive
+xds2 lowc sel2 vdrv 0 ctl_drive
+xds3 lowc sel3 vdrv 0 ctl_drive
+xds4 lowc sel4 vdrv 0 ctl_drive
+xds5 lowc sel5 vdrv 0 ctl_drive
+xds6 lowc sel6 vdrv 0 ctl_drive
+xds7 lowc sel7 vdrv 0 ctl_drive
+
+xdut in0 in1 in2 in3 in4 in5 in6 in7 out ibias en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 whelkmux
+xload out 0 adc_load
+
+.control
+save v(out)
+tran 1n 7u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(out)
+.endc
+.end

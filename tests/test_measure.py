@@ -1,0 +1,190 @@
+"""Bench measurement tests"""
+
+import cmath
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "measure")
+
+
+def exponential_step(start, final, tau, t0, stop, step):
+    time, value = [], []
+    t = 0.0
+    while t <= stop:
+        v = start if t < t0 else final + (start - final) * math.exp(-(t - t0) / tau)
+        time.append(t)
+        value.append(v)
+        t += step
+    return time, value
+
+
+def two_port_runs(forward_gain, input_impedance, output_impedance):
+    """Node voltages and probe current of both Tian runs for a known loop."""
+    k = forward_gain + output_impedance / input_impedance
+    out_run1 = -k / (1 + k)
+    in_run1 = 1 / (1 + k)
+    node_run2 = 1 / (1 / input_impedance + (1 + forward_gain) / output_impedance)
+    forward_current = -(1 + forward_gain) * node_run2 / output_impedance
+    return out_run1, in_run1, -forward_current
+
+
+class SettleTime(unittest.TestCase):
+    def test_rising_exponential(self):
+        print("settle: rising step, tau 50 ns, 1 mV band")
+        time, value = exponential_step(0.0, 0.6, 50e-9, 1e-6, 3e-6, 1e-9)
+        seconds, final = measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
+        self.assertAlmostEqual(final, 0.6, places=6)
+        self.assertAlmostEqual(seconds, 50e-9 * math.log(0.6 / 1e-3), delta=2e-9)
+
+    def test_falling_exponential(self):
+        print("settle: falling step, tau 100 ns")
+        time, value = exponential_step(0.6, 0.15, 100e-9, 1e-6, 3e-6, 1e-9)
+        seconds, final = measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
+        self.assertAlmostEqual(final, 0.15, places=6)
+        self.assertAlmostEqual(seconds, 100e-9 * math.log(0.45 / 1e-3), delta=2e-9)
+
+    def test_last_excursion_counts_in_both_orders(self):
+        print("settle: the later of two excursions sets the time, large or small")
+        base = [0.0, 0.5e-6, 1.0e-6, 1.1e-6, 1.2e-6, 1.3e-6, 1.4e-6, 1.5e-6, 3e-6]
+        for first, second in ((0.010, 0.002), (0.002, 0.010)):
+            value = [0.5, 0.5, 0.5 + first, 0.5, 0.5 - second, 0.5, 0.5, 0.5, 0.5]
+            seconds, _ = measure.settle_time(base, value, 0.5e-6, 1e-3, 0.5e-6)
+            # second excursion leaves the band again and re-enters between 1.2 and 1.3 us
+            expected = 1.2e-6 + (second - 1e-3) / second * 0.1e-6 - 0.5e-6
+            self.assertAlmostEqual(seconds, expected, delta=1e-12)
+
+    def test_unsettled_output_fails(self):
+        print("settle: an output still ramping at the end fails")
+        time = [index * 1e-9 for index in range(3001)]
+        value = [0.1 + 0.01 * t / 1e-6 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
+
+    def test_start_after_the_window_fails(self):
+        time, value = exponential_step(0.0, 0.6, 50e-9, 1e-6, 3e-6, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, value, 2.8e-6, 1e-3, 0.5e-6)
+
+
+class LoopGain(unittest.TestCase):
+    def known_loop(self, frequency):
+        s = 2j * math.pi * frequency
+        forward = 1e4 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 30e6)))
+        input_impedance = 1 / (s * 50e-15) + 2e3
+        output_impedance = 300.0
+        return forward, input_impedance, output_impedance
+
+    def test_tian_returns_the_loop_gain(self):
+        print("loop: Tian's formula against a two-port with finite impedances")
+        for frequency in (1.0, 1e5, 1e7, 3e8):
+            forward, zin, zout = self.known_loop(frequency)
+            expected = forward * zin / (zin + zout)
+            gain = measure.tian_loop_gain(*two_port_runs(forward, zin, zout))
+            self.assertLess(abs(gain - expected) / abs(expected), 1e-9)
+
+    def test_swapped_nodes_are_caught(self):
+        print("loop: swapping the two break nodes gives a wrong gain")
+        forward, zin, zout = self.known_loop(1e6)
+        out_run1, in_run1, current = two_port_runs(forward, zin, zout)
+        right = measure.tian_loop_gain(out_run1, in_run1, current)
+        wrong = measure.tian_loop_gain(in_run1, out_run1, current)
+        self.assertGreater(abs(wrong - right) / abs(right), 0.5)
+
+    def test_two_pole_margin(self):
+        print("loop: two-pole loop, margin against the closed form")
+        frequency = [10 ** (index / 50) for index in range(0, 9 * 50 + 1)]
+        pole1, pole2, dc = 1e3, 20e6, 1e4
+        gain = [dc / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequency]
+        dc_db, unity, margin = measure.loop_figures(frequency, gain)
+        # closed form unity frequency, then margin
+        low, high = 1e3, 1e9
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            magnitude = dc / abs((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2))
+            low, high = (middle, high) if magnitude > 1 else (low, middle)
+        expected_margin = 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+        self.assertAlmostEqual(dc_db, 80.0, places=3)
+        self.assertLess(abs(unity - low) / low, 0.01)
+        self.assertAlmostEqual(margin, expected_margin, delta=0.3)
+
+    def test_positive_feedback_fails(self):
+        print("loop: a loop gain that starts at 180 deg fails")
+        frequency = [10 ** (index / 20) for index in range(0, 161)]
+        gain = [-1e3 / (1 + 1j * f / 1e3) for f in frequency]
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(frequency, gain)
+
+    def test_no_unity_crossing_fails(self):
+        frequency = [10 ** (index / 20) for index in range(0, 61)]
+        gain = [1e3 + 0j for _ in frequency]
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(frequency, gain)
+
+
+class ReadyErrors(unittest.TestCase):
+    def scan_signal(self, levels, offsets):
+        time, output, ready = [], [], []
+        for index, (level, offset) in enumerate(zip(levels, offsets)):
+            base = index * 1e-6
+            for t, r in ((0.0, 0.0), (0.5e-6, 0.0), (0.501e-6, 1.8), (0.9e-6, 1.8), (0.901e-6, 0.0)):
+                time.append(base + t)
+                output.append(level + offset)
+                ready.append(r)
+        return time, output, ready
+
+    def test_errors_at_each_ready(self):
+        print("scan: error at each ready, worst taken in both orders")
+        levels = [0.15, 0.3, 0.45, 0.6]
+        for offsets in ((0.002, -0.007, 0.001, 0.0), (0.007, -0.002, 0.0, -0.001)):
+            time, output, ready = self.scan_signal(levels, offsets)
+            errors = measure.ready_errors(time, output, ready, levels, 0.9)
+            for error, offset in zip(errors, offsets):
+                self.assertAlmostEqual(error, offset, places=9)
+            self.assertAlmostEqual(max(abs(error) for error in errors), 0.007, places=9)
+
+    def test_missing_ready_fails(self):
+        print("scan: a missing ready fails")
+        levels = [0.15, 0.3, 0.45, 0.6]
+        time, output, ready = self.scan_signal(levels, (0, 0, 0, 0))
+        with self.assertRaises(measure.MeasureError):
+            measure.ready_errors(time, output, ready, levels + [0.2], 0.9)
+
+
+class Files(unittest.TestCase):
+    def test_bad_files_fail(self):
+        for name, columns in (("garbled.txt", 2), ("truncated.txt", 2),
+                              ("short_header.txt", 5), ("backwards.txt", 2)):
+            print(f"files: {name} must fail")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(os.path.join(CASES, name), columns)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(os.path.join(CASES, "absent.txt"), 2)
+
+    def test_command_prints_figure(self):
+        print("files: the settle command prints its figure")
+        time, value = exponential_step(0.0, 0.6, 50e-9, 1e-6, 3e-6, 1e-9)
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "wake.txt"), "w") as handle:
+                handle.write(" time v(out)\n")
+                for t, v in zip(time, value):
+                    handle.write(f" {t:.9e} {v:.9e}\n")
+            os.environ["SIGNOFF_DIR"] = folder
+            try:
+                self.assertEqual(measure.main(["settle", "wake.txt", "--name", "x_us", "--start", "1e-6"]), 0)
+                self.assertEqual(measure.main(["settle", "absent.txt", "--name", "x_us", "--start", "1e-6"]), 1)
+            finally:
+                del os.environ["SIGNOFF_DIR"]
+
+
+if __name__ == "__main__":
+    unittest.main()
