@@ -1,0 +1,22 @@
+* whelkmux channel
+
+.subckt whelkmux in0 in1 in2 in3 in4 in5 in6 in7 out ibias en
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss
+
+* input protection
+xprot0 in0 inner0 vdd vss prot
+xprot1 in1 inner1 vdd vss prot
+xprot2 in2 inner2 vdd vss prot
+xprot3 in3 inner3 vdd vss prot
+xprot4 in4 inner4 vdd vss prot
+xprot5 in5 inner5 vdd vss prot
+xprot6 in6 inner6 vdd vss prot
+xprot7 in7 inner7 vdd vss prot
+
+* channel select
+xmux inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 muxout
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss mux8
+
+* buffer in unity gain
+xcore muxout out out ibias en vdd vss core
+.ends whelkmux
