@@ -31,7 +31,17 @@ build build/lvs:
 	mkdir -p $@
 
 # sequencer
-cosim:
+COSIM_RTL := rtl/whelkmux_seq_cosim.sv rtl/whelkmux_seq.sv
+
+cosim: build/cosim/whelkmux_seq_cosim.so
+
+# vlnggen names its library after a .v argument only, so the build of .sv files is
+# written to .so and renamed here. A failed build leaves no .so, and the rename fails.
+build/cosim/whelkmux_seq_cosim.so: $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module whelkmux_seq_cosim $(COSIM_RTL:%=../../%)
+	mv build/cosim/.so $@
 # end of sequencer
 
 test: all
