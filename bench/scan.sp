@@ -1,0 +1,50 @@
+scan: whelkmux scanning eight channels twice under the co-simulated sequencer
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/bench/sequencer.spice
+.include $ROOT/spice/mux8.spice
+.include $ROOT/spice/whelkmux.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vref vsupref 0 {vdd}
+
+* bias reference
+xref ibias vsupref 0 ibias_ref
+
+* sensors, eight distinct levels
+xs0 in0 0 sensor level=0.15
+xs1 in1 0 sensor level=0.214286
+xs2 in2 0 sensor level=0.278571
+xs3 in3 0 sensor level=0.342857
+xs4 in4 0 sensor level=0.407143
+xs5 in5 0 sensor level=0.471429
+xs6 in6 0 sensor level=0.535714
+xs7 in7 0 sensor level=0.6
+
+* 20 MHz clock, reset, and a start for each scan
+vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vstart start 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.6u {vdd} 0.601u 0
++ 12u 0 12.001u {vdd} 12.1u {vdd} 12.101u 0)
+
+* wake_cycles 30 (1.5 us) and settle_cycles 20 (1 us)
+xseq clk rst_n start ack
++ 0 vdig vdig vdig vdig 0 0 0
++ 0 0 vdig 0 vdig 0 0 0
++ en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ready busy channel0 channel1 channel2
++ vdig 0 seq_cosim
+xadc clk ready ack 0 adc_handshake
+
+xdut in0 in1 in2 in3 in4 in5 in6 in7 out ibias en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 whelkmux
+xload out 0 adc_load
+
+.control
+save v(out) v(ready)
+tran 1n 22.5u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata scan.txt v(out) v(ready)
+.endc
+.end
