@@ -1,0 +1,45 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the last two entries. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 33 33
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 20 um2 input pair gives 3 sigma of 10.3 mV from the pair alone, and 12.5 to 13.6 mV with the mirror and systematic offset, against 12 mV.
+     - serious
+     - Input pair of 60 um2 or more, mirror of about 10 um2, 3 sigma budget of 7.5 mV.
+     - ``offset`` row, 30 samples at vin 0.15 V and 0.6 V at tt.
+   * - With its well on its source, the pfet_01v8_lvt pair puts the common source at 0.46 V at ff_hot with 0.15 V in, below the 0.63 V of an nfet_01v8 mirror diode, so the pair leaves saturation.
+     - serious
+     - Pair well on vdd, nfet_01v8_lvt mirror and second stage.
+     - ``loop`` row at 0.15 V and 0.6 V at every corner, ``scan`` rows, and the headroom window that ``make sizing`` prints for every corner and for ff, 125 C, 1.62 V.
+   * - With ``out`` at 0.15 V and 125 C, a second stage at gm/ID 14 enters triode, gm6 drops, and with C1 left out of P2 and Rz taken from the tt gm6 the zero returns to the right half-plane (phase margin near 54 deg).
+     - serious
+     - Second stage at gm/ID 20 or more at 27 C, P2 from the full expression with C1, Rz at least 1/gm6 at its smallest.
+     - ``loop`` row at 0.15 V at every corner, ``scan`` rows.
+   * - ``ibias`` has no defined state in power-down. An ideal source drives the open pin toward 100 V, and a pin shorted to vss draws the reference current all through power-down without being counted.
+     - serious
+     - A series switch opens ``ibias`` while ``en`` is low. The benches model the reference as a pfet_01v8 output with 0.5 pF, and ``supply`` counts the vdd and ``ibias`` currents together.
+     - ``supply`` rows and the ``wake_up`` row.
+   * - A count of 0 gives ``ready`` one cycle after ``en``, a missing ``ack`` leaves the buffer on, and a restart with ``sel7`` high moves to ``sel0`` with no break.
+     - minor
+     - A count of 0 means 256, ``ack`` missing for 256 cycles ends the scan, ``start`` is ignored while ``busy``, and ``sel`` is low whenever ``en`` is low.
+     - The logic bench, which is not built yet and stands in ``signoff/pending``. The ``scan`` rows cover the normal sequence only.
+   * - The wake-up shares summed to 550 ns against the 0.5 us stretch goal.
+     - minor
+     - The bias share is 150 ns.
+     - ``wake_up`` and ``wake_up_stretch`` rows.
+   * - A bench that includes the schematic ``core`` while signoff supplies the extracted one simulates whichever definition ngspice keeps, so five rows could pass on the schematic while claiming the layout.
+     - serious
+     - No deck or level includes ``spice/core.spice``. ``core`` is a listed cell, so signoff alone supplies it, as schematic now and as extracted once drawn.
+     - ``tests/test_netlists.py`` fails when a deck or level includes or defines ``core``.
+   * - An ADC that holds ``ack`` high through a 1 us conversion acknowledges the next channel as soon as it is ready, before that channel is sampled.
+     - serious
+     - ``ack`` is synchronous to ``clk`` and means that the sample was taken. It is accepted only after it has been seen low while the current ``ready`` is high.
+     - The logic bench with a long ``ack``, which is not built yet and stands in ``signoff/pending``. The ``scan`` rows use a one-cycle ``ack``.
