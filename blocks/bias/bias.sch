@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Bias mirror with power-down} 100 -900 0 0 0.5 0.5 {}
-T {series switch: opens ibias while en is low; lvt keeps the drop small at ss_cold} 340 -560 0 0 0.2 0.2 {}
-T {ibias diode, gm/ID 12, pin near 0.75 V} 120 -240 0 0 0.2 0.2 {}
+T {series switch, open while en is low; lvt and wide so that the pin drains in 50 ns at ss_cold} 340 -560 0 0 0.2 0.2 {}
+T {ibias diode, gm/ID 18: pin at 0.67 V at ss_cold, leaving the reference its headroom} 120 -240 0 0 0.2 0.2 {}
 T {1:1 into the vbp diode} 520 -240 0 0 0.2 0.2 {}
 T {vbp diode, 5 uA, same L and density as the OTA tail} 420 -680 0 0 0.2 0.2 {}
 T {power-down: vbp to vdd} 720 -680 0 0 0.2 0.2 {}
@@ -21,7 +21,7 @@ C {devices/iopin.sym} 400 -840 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 400 -810 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -500 0 0 {name=M1
 L=0.5
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 -500 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l4 lab=nbias}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M2
 L=2
-W=3
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M3
 L=2
-W=3
+W=11
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=M4
 L=1
-W=7.5
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -7,10 +7,10 @@ E {}
 T {OTA: two-stage Miller, pfet_01v8_lvt input} 100 -900 0 0 0.5 0.5 {}
 T {tail 10 uA, 1/3.5 of M7 at the same density} 440 -760 0 0 0.2 0.2 {}
 T {gm/ID 13.3 at 5 uA, WL 60 um2 for 2 mV sigma, n-well on vdd} 120 -580 0 0 0.2 0.2 {}
-T {gm/ID 15, VGS near that of M6, WL 12.6 um2} 120 -240 0 0 0.2 0.2 {}
+T {gm/ID 15 at the VGS of M6, WL 29 um2 to hold the offset} 120 -240 0 0 0.2 0.2 {}
 T {gm/ID 20 at 35 uA: weak inversion, saturated at out = 0.15 V when hot} 940 -240 0 0 0.2 0.2 {}
 T {35 uA, same L and density as M5} 940 -760 0 0 0.2 0.2 {}
-T {Rz 5 kOhm, above 1/gm6 at ss_hot} 720 -560 0 0 0.2 0.2 {}
+T {Rz 4.8 kOhm: zero on P2 at tt, above 1/gm6 at ss_hot} 720 -560 0 0 0.2 0.2 {}
 T {Cc 1 pF} 720 -400 0 0 0.2 0.2 {}
 T {estimated wire loads; n1, mirror and out carry 20, 20 and 50 um of route} 100 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 100 -840 0 0 {name=p1 lab=inp}
@@ -23,7 +23,7 @@ C {devices/iopin.sym} 400 -840 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 400 -810 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M5
 L=1
-W=15
+W=14.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,9 +76,9 @@ C {devices/lab_pin.sym} 520 -530 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 520 -500 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=l12 lab=n1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=M3
-L=2
-W=6.3
-nf=1
+L=3
+W=9.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,9 +94,9 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=l14 lab=mirror}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=M4
-L=2
-W=6.3
-nf=1
+L=3
+W=9.6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R1
 W=1.41
-L=20.5
+L=19.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 700 -410 0 1 {name=l24 lab=zero}
 C {devices/lab_pin.sym} 700 -350 0 1 {name=l25 lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=M6
 L=0.5
-W=36
+W=35.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M7
 L=1
-W=52.5
+W=51
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
