@@ -39,3 +39,9 @@ test: all
 
 clean:
 	rm -rf build
+
+# sizing
+.PHONY: sizing
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+# end of sizing
