@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Bias mirror with power-down} 100 -900 0 0 0.5 0.5 {}
-T {series switch, open while en is low; lvt and wide so that the pin drains in 50 ns at ss_cold} 340 -560 0 0 0.2 0.2 {}
-T {ibias diode, gm/ID 18: pin at 0.67 V at ss_cold, leaving the reference its headroom} 120 -240 0 0 0.2 0.2 {}
+T {series switch, open while en is low. The wide lvt device drains the pin in 50 ns at ss_cold} 340 -560 0 0 0.2 0.2 {}
+T {ibias diode at gm/ID 18 keeps the pin at 0.67 V at ss_cold for the reference's headroom} 120 -240 0 0 0.2 0.2 {}
 T {1:1 into the vbp diode} 520 -240 0 0 0.2 0.2 {}
 T {vbp diode, 5 uA, same L and density as the OTA tail} 420 -680 0 0 0.2 0.2 {}
-T {power-down: vbp to vdd} 720 -680 0 0 0.2 0.2 {}
-T {power-down: diode gate to vss} 720 -240 0 0 0.2 0.2 {}
+T {power-down pull-up of vbp} 720 -680 0 0 0.2 0.2 {}
+T {power-down pull-down of the diode gate} 720 -240 0 0 0.2 0.2 {}
 T {en complement for bias and precharge} 920 -450 0 0 0.2 0.2 {}
-T {estimated wire loads; vbp and enb carry 60 and 40 um of route} 100 -80 0 0 0.2 0.2 {}
+T {estimated wire loads, with 60 um of route on vbp and 40 um on enb} 100 -80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 100 -840 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} 100 -810 0 0 {name=p2 lab=en}
 C {devices/opin.sym} 260 -840 0 0 {name=p3 lab=enb}

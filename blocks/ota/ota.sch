@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {OTA: two-stage Miller, pfet_01v8_lvt input} 100 -900 0 0 0.5 0.5 {}
+T {Two-stage Miller OTA} 100 -900 0 0 0.5 0.5 {}
 T {tail 10 uA, 1/3.5 of M7 at the same density} 440 -760 0 0 0.2 0.2 {}
-T {gm/ID 13.3 at 5 uA, WL 60 um2 for 2 mV sigma, n-well on vdd} 120 -580 0 0 0.2 0.2 {}
+T {gm/ID 13 at 5 uA, WL 60 um2 for 2 mV sigma, n-well on vdd} 120 -580 0 0 0.2 0.2 {}
 T {gm/ID 15 at the VGS of M6, WL 29 um2 to hold the offset} 120 -240 0 0 0.2 0.2 {}
-T {gm/ID 20 at 35 uA: weak inversion, saturated at out = 0.15 V when hot} 940 -240 0 0 0.2 0.2 {}
+T {gm/ID 20 at 35 uA stays saturated in weak inversion with out at 0.15 V when hot} 940 -240 0 0 0.2 0.2 {}
 T {35 uA, same L and density as M5} 940 -760 0 0 0.2 0.2 {}
-T {Rz 4.8 kOhm: zero on P2 at tt, above 1/gm6 at ss_hot} 720 -560 0 0 0.2 0.2 {}
+T {Rz 4.8 kOhm puts the zero on P2 at tt and stays above 1/gm6 at ss_hot} 720 -560 0 0 0.2 0.2 {}
 T {Cc 1 pF} 720 -400 0 0 0.2 0.2 {}
-T {estimated wire loads; n1, mirror and out carry 20, 20 and 50 um of route} 100 -80 0 0 0.2 0.2 {}
+T {estimated wire loads, with 20 um of route on n1 and mirror and 50 um on out} 100 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 100 -840 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 100 -810 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 260 -840 0 0 {name=p3 lab=out}
