@@ -10,7 +10,9 @@ LEAVES := prot tgate ota bias precharge
 XSCHEM = mkdir -p "$$HOME/.xschem" && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists cosim test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim test check clean
 .SECONDEXPANSION:
 
 all: netlists cosim
@@ -31,11 +33,25 @@ build build/lvs:
 	mkdir -p $@
 
 # sequencer
-cosim:
+COSIM_RTL := rtl/whelkmux_seq_cosim.sv rtl/whelkmux_seq.sv
+
+cosim: build/cosim/whelkmux_seq_cosim.so
+
+# vlnggen names its library after a .v argument only, so the build of .sv files is
+# written to .so and renamed here. A failed build leaves no .so, and the rename fails.
+build/cosim/whelkmux_seq_cosim.so: $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module whelkmux_seq_cosim $(COSIM_RTL:%=../../%)
+	mv build/cosim/.so $@
 # end of sequencer
 
 test: all
 	$(PYTHON) -m unittest discover -s tests -v
+
+# project tests, then every sign-off configuration whole
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
