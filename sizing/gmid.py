@@ -68,6 +68,7 @@ RZ_WIDTH = 1.41
 WIRE = 2e-15
 ROUTE_NODE1 = 2e-15
 JUNCTION_PER_UM = 0.5e-15
+MIRROR_WIDTH_GUESS = 10.0
 OUTPUT_EXTRA = 0.05e-12
 
 
@@ -354,7 +355,7 @@ def size_core(tables):
     while True:
         current6 += unit
         width6 = current6 / density6
-        c1 = cgg_per_um * width6 + JUNCTION_PER_UM * (width1 + 10.0) + WIRE + ROUTE_NODE1
+        c1 = cgg_per_um * width6 + JUNCTION_PER_UM * (width1 + MIRROR_WIDTH_GUESS) + WIRE + ROUTE_NODE1
         c2 = CL + OUTPUT_EXTRA
         gm6_needed = stage2_gm_needed(P2_RATIO * GBW, c1, c2, CC)
         gm6_hot = hot_scale * current6 * at_density(hot["nfet_01v8_lvt"], "gm_id", L=length6, W=wide,
