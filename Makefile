@@ -55,3 +55,9 @@ check: test
 
 clean:
 	rm -rf build
+
+# sizing
+.PHONY: sizing
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+# end of sizing
