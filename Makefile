@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists cosim test check clean
 .SECONDEXPANSION:
 
-all: netlists cosim
+all: netlists cosim sizing
 
 netlists: $(LEAVES:%=build/%.spice) $(LEAVES:%=build/lvs/%.spice)
 
