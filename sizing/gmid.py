@@ -2,6 +2,7 @@
 # gm/ID sizing of the OTA and bias
 
 import argparse
+import io
 import math
 import os
 import subprocess
@@ -131,20 +132,27 @@ def sweep_deck(device, corner, data_file):
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(make_deck, what):
+    """Run one deck in a scratch folder and return the text of the data file that it wrote."""
+    with tempfile.TemporaryDirectory() as work:
+        data_file = os.path.join(work, "data.txt")
+        deck = os.path.join(work, "deck.sp")
+        with open(deck, "w") as handle:
+            handle.write(make_deck(data_file))
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+        if result.returncode != 0 or not os.path.exists(data_file):
+            raise SweepError(f"ngspice failed on {what}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        with open(data_file) as handle:
+            return handle.read()
+
+
 def run_sweep(device, corner, out_dir):
     """Simulate one device at one corner and store its table as a sweep file."""
     target = os.path.join(out_dir, f"{device}_{corner}.tsv")
-    with tempfile.TemporaryDirectory() as work:
-        data_file = os.path.join(work, "sweep.dat")
-        deck = os.path.join(work, "sweep.sp")
-        with open(deck, "w") as handle:
-            handle.write(sweep_deck(device, corner, data_file))
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-        if result.returncode != 0 or not os.path.exists(data_file):
-            raise SweepError(f"ngspice failed on {device} at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        with open(data_file) as handle:
-            names = handle.readline().split()
-            values = np.loadtxt(handle, ndmin=2)
+    text = run_ngspice(lambda data_file: sweep_deck(device, corner, data_file), f"{device} at {corner}")
+    header, _, body = text.partition("\n")
+    names = header.split()
+    values = np.loadtxt(io.StringIO(body), ndmin=2)
     expected = int(round(VGS_MAX / VGS_STEP)) + 1
     if values.shape != (expected, len(names)):
         raise SweepError(f"ngspice wrote {values.shape[0]} points of {expected} for {device} at {corner}")
@@ -466,16 +474,8 @@ def window_deck(case, sizes, data_file):
 
 def run_window(case, sizes):
     _, _, vdd, _ = WINDOW_CASES[case]
-    with tempfile.TemporaryDirectory() as work:
-        data_file = os.path.join(work, "window.txt")
-        deck = os.path.join(work, "window.sp")
-        with open(deck, "w") as handle:
-            handle.write(window_deck(case, sizes, data_file))
-        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
-        if result.returncode != 0 or not os.path.exists(data_file):
-            raise SweepError(f"ngspice failed on the window at {case}:\n{result.stdout[-2000:]}")
-        with open(data_file) as handle:
-            values = dict((line.split()[0], float(line.split()[1])) for line in handle if line.strip())
+    text = run_ngspice(lambda data_file: window_deck(case, sizes, data_file), f"the window at {case}")
+    values = dict((line.split()[0], float(line.split()[1])) for line in text.splitlines() if line.strip())
     if len(values) != 6:
         raise SweepError(f"window at {case} printed {sorted(values)}, not six values")
     values["vgs_low"] -= VIN_LOW

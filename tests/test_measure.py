@@ -37,19 +37,13 @@ def two_port_runs(forward_gain, input_impedance, output_impedance):
 
 
 class SettleTime(unittest.TestCase):
-    def test_rising_exponential(self):
-        print("settle: rising step, tau 50 ns, 1 mV band")
-        time, value = exponential_step(0.0, 0.6, 50e-9, 1e-6, 3e-6, 1e-9)
-        seconds, final = measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
-        self.assertAlmostEqual(final, 0.6, places=6)
-        self.assertAlmostEqual(seconds, 50e-9 * math.log(0.6 / 1e-3), delta=2e-9)
-
-    def test_falling_exponential(self):
-        print("settle: falling step, tau 100 ns")
-        time, value = exponential_step(0.6, 0.15, 100e-9, 1e-6, 3e-6, 1e-9)
-        seconds, final = measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
-        self.assertAlmostEqual(final, 0.15, places=6)
-        self.assertAlmostEqual(seconds, 100e-9 * math.log(0.45 / 1e-3), delta=2e-9)
+    def test_exponential_steps(self):
+        for start, final, tau in ((0.0, 0.6, 50e-9), (0.6, 0.15, 100e-9)):
+            print(f"settle: step from {start} V to {final} V, tau {tau * 1e9:.0f} ns, 1 mV band")
+            time, value = exponential_step(start, final, tau, 1e-6, 3e-6, 1e-9)
+            seconds, measured = measure.settle_time(time, value, 1e-6, 1e-3, 0.5e-6)
+            self.assertAlmostEqual(measured, final, places=6)
+            self.assertAlmostEqual(seconds, tau * math.log(abs(final - start) / 1e-3), delta=2e-9)
 
     def test_last_excursion_counts_in_both_orders(self):
         print("settle: the later of two excursions sets the time, large or small")
