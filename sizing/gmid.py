@@ -171,9 +171,9 @@ def run_sweep(device, corner, out_dir):
     return target
 
 
-def write_sweep(path, device, corner, rows):
+def write_sweep(path, device, corner, rows, generator="sizing/gmid.py"):
     with open(path, "w") as handle:
-        handle.write(f"# sweep device={device} corner={corner} vds={VDS} rows={len(rows)}\n")
+        handle.write(f"# sweep device={device} corner={corner} vds={VDS} rows={len(rows)} generator={generator}\n")
         handle.write("\t".join(COLUMNS) + "\n")
         for row in rows:
             handle.write("\t".join(f"{value:.7g}" for value in row) + "\n")

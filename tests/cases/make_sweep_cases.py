@@ -43,7 +43,7 @@ def rows():
 def main():
     data = rows()
     square = os.path.join(HERE, "square_law_sweep.tsv")
-    gmid.write_sweep(square, "square_law", "tt", data)
+    gmid.write_sweep(square, "square_law", "tt", data, generator="tests/cases/make_sweep_cases.py")
 
     # cut the same file short, as an interrupted run would leave it
     with open(square) as handle:
