@@ -42,18 +42,6 @@ def read_table(path, columns):
     return [list(column) for column in zip(*rows)]
 
 
-def interpolate(x, y, at):
-    """Linear interpolation of y at x = at, within the sampled range."""
-    if not x[0] <= at <= x[-1]:
-        raise MeasureError(f"{at:g} lies outside the run ({x[0]:g} to {x[-1]:g})")
-    for index in range(1, len(x)):
-        if x[index] >= at:
-            span = x[index] - x[index - 1]
-            share = (at - x[index - 1]) / span
-            return y[index - 1] + share * (y[index] - y[index - 1])
-    return y[-1]
-
-
 def settle_time(time, value, start, band, window):
     """Time from `start` until `value` stays within `band` of its final value.
 
@@ -131,14 +119,15 @@ def loop_figures(frequency, gain):
 
 def ready_errors(time, output, ready, levels, threshold):
     """Output error at each rising edge of ready, against the expected levels in order."""
-    edges = []
+    # output at each threshold crossing, interpolated with the crossing's own share
+    sampled = []
     for index in range(1, len(time)):
         if ready[index - 1] < threshold <= ready[index]:
             share = (threshold - ready[index - 1]) / (ready[index] - ready[index - 1])
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    if len(edges) != len(levels):
-        raise MeasureError(f"ready rose {len(edges)} times, expected {len(levels)}")
-    return [interpolate(time, output, edge) - level for edge, level in zip(edges, levels)]
+            sampled.append(output[index - 1] + share * (output[index] - output[index - 1]))
+    if len(sampled) != len(levels):
+        raise MeasureError(f"ready rose {len(sampled)} times, expected {len(levels)}")
+    return [value - level for value, level in zip(sampled, levels)]
 
 
 def run_folder_path(name):
