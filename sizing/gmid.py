@@ -146,9 +146,8 @@ def run_ngspice(make_deck, what):
             return handle.read()
 
 
-def run_sweep(device, corner, out_dir):
-    """Simulate one device at one corner and store its table as a sweep file."""
-    target = os.path.join(out_dir, f"{device}_{corner}.tsv")
+def run_sweep(device, corner, target):
+    """Simulate one device at one corner and store its table as the sweep file target."""
     text = run_ngspice(lambda data_file: sweep_deck(device, corner, data_file), f"{device} at {corner}")
     header, _, body = text.partition("\n")
     names = header.split()
@@ -168,7 +167,6 @@ def run_sweep(device, corner, out_dir):
                 rows.append((length, width, vgs[point]) + tuple(curve[point] for curve in curves))
             index += 1
     write_sweep(target, device, corner, rows)
-    return target
 
 
 def write_sweep(path, device, corner, rows, generator="sizing/gmid.py"):
@@ -532,7 +530,7 @@ def main():
     paths = {job: os.path.join(arguments.out, f"{job[0]}_{job[1]}.tsv") for job in jobs}
     if not arguments.reuse:
         def sweep(job):
-            run_sweep(job[0], job[1], arguments.out)
+            run_sweep(job[0], job[1], paths[job])
             print(f"swept {job[0]} at {job[1]}", flush=True)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             list(pool.map(sweep, jobs))
