@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=M4
 L=1
-W=7
-nf=1
+W=21
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

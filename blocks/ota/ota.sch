@@ -23,8 +23,8 @@ C {devices/iopin.sym} 400 -840 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 400 -810 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M5
 L=1
-W=14.5
-nf=2
+W=43.5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l4 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=M1
-L=2
-W=30
+L=2.5
+W=25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 320 -530 0 1 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l8 lab=mirror}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 0 {name=M2
-L=2
-W=30
+L=2.5
+W=25
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -77,8 +77,8 @@ C {devices/lab_pin.sym} 520 -500 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=l12 lab=n1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=M3
 L=3
-W=9.6
-nf=2
+W=30
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=M4
 L=3
-W=9.6
-nf=2
+W=30
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=R1
 W=1.41
-L=19.7
+L=45
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -124,9 +124,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -380 0 0 {name=C1 model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 700 -410 0 1 {name=l24 lab=zero}
 C {devices/lab_pin.sym} 700 -350 0 1 {name=l25 lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=M6
-L=0.5
-W=35.5
-nf=4
+L=1
+W=200
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,8 +143,8 @@ C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M7
 L=1
-W=51
-nf=4
+W=109
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
