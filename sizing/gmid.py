@@ -19,7 +19,7 @@ KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib
 # The length and width grids differ in size and values, so a lookup with L and W swapped
 # lands off the grid and fails instead of returning a plausible number.
 DEVICES = {"pfet_01v8": -1, "nfet_01v8": 1, "pfet_01v8_lvt": -1, "nfet_01v8_lvt": 1}
-LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
+LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 6.0)
 WIDTHS = (1.0, 3.0, 10.0)
 VGS_STEP = 0.005
 VGS_MAX = 1.8
@@ -34,25 +34,35 @@ CORNERS = {
     "ss_hot": ("ss", 125, 1.62, 4.25e-6),
     "ff_hot": ("ff", 125, 1.98, 5.75e-6),
 }
-WINDOW_CASES = dict(CORNERS, ff_hot_1v62=("ff", 125, 1.62, 5.75e-6))
+WINDOW_CASES = dict(
+    CORNERS,
+    ff_hot_1v62=("ff", 125, 1.62, 5.75e-6),
+    fs_hot_1v62=("fs", 125, 1.62, 5.0e-6),
+    fs_hot_1v98=("fs", 125, 1.98, 5.0e-6),
+    sf_hot_1v62=("sf", 125, 1.62, 5.0e-6),
+    fs_cold_1v62=("fs", -40, 1.62, 5.0e-6),
+    sf_cold_1v62=("sf", -40, 1.62, 5.0e-6),
+    sf_cold_1v98=("sf", -40, 1.98, 5.0e-6),
+)
 
 # targets
 GBW = 10e6
 CC = 1e-12
 CL = 2e-12
-P2_RATIO = 3.0
 IBIAS = 5e-6
 TAIL_RATIO = 2.0
-PAIR_AREA = 60.0
-PAIR_SELF_GAIN = 100.0
-STAGE2_GM_ID = 20.0
-STAGE2_MIN_L = 0.5
-STAGE2_SELF_GAIN = 50.0
-STAGE2_HOT_MARGIN = 1.05
-LOAD_GM_ID = 12.0
-LOAD_SELF_GAIN = 200.0
+PAIR_AREA = 62.5
+PAIR_SELF_GAIN = 150.0
+STAGE2_RATIO = 5.0
+STAGE2_GM_ID = 23.4
+STAGE2_SELF_GAIN = 80.0
+MIRROR_VGS_STEP = 0.025
+MIRROR_SHARE = 0.75
+LOAD_GM_ID = 15.5
+LOAD_SELF_GAIN = 300.0
 BIAS_GM_ID = 18.0
 BIAS_L = 2.0
+RZ_RAISE = 1.09
 VIN_LOW = 0.15
 VIN_HIGH = 0.6
 VIN_MARGIN = 0.6
@@ -69,7 +79,6 @@ RZ_WIDTH = 1.41
 WIRE = 2e-15
 ROUTE_NODE1 = 2e-15
 JUNCTION_PER_UM = 0.5e-15
-MIRROR_WIDTH_GUESS = 10.0
 OUTPUT_EXTRA = 0.05e-12
 
 
@@ -339,55 +348,50 @@ def size_core(tables):
     pair = tt["pfet_01v8_lvt"]
     length1 = next(length for length in LENGTHS
                    if lookup(pair, "self_gain", L=length, W=wide, gm_id=gm_id1) >= PAIR_SELF_GAIN)
-    width1 = current1 / lookup(pair, "density", L=length1, W=wide, gm_id=gm_id1)
-    width1 = snap(max(width1, PAIR_AREA / length1), 0.5)
+    # The gate area that the offset needs sets W, and puts the pair a little below the gm/ID target.
+    width1 = snap(PAIR_AREA / length1, 0.5)
     gm_id1 = at_density(pair, "gm_id", L=length1, W=wide, density=current1 / width1)
     gm1 = gm_id1 * current1
     sizes["M1, M2"] = ("pfet_01v8_lvt", width1, length1, fingers_for(width1), current1)
     notes["gm1"] = gm1
     notes["gm_id1"] = gm_id1
 
-    # second stage from P2 with node 1, held at ss_hot
-    # The tables are taken at VDS 0.6 V, while M6 sits at 4 UT with out at 0.15 V when hot and
-    # loses a few percent of gm there, hence the margin.
+    # second stage deep in weak inversion
+    # A low VGS6 holds node 1 low, which the pair's drain needs with 0.15 V in at fs_hot.
     second = tt["nfet_01v8_lvt"]
-    length6 = next(length for length in LENGTHS if length >= STAGE2_MIN_L and
-                   lookup(second, "self_gain", L=length, W=wide, gm_id=STAGE2_GM_ID) >= STAGE2_SELF_GAIN)
-    density6 = lookup(second, "density", L=length6, W=wide, gm_id=STAGE2_GM_ID)
-    cgg_per_um = lookup(second, "CGG", L=length6, W=wide, gm_id=STAGE2_GM_ID) / wide
+    length6 = next(length for length in LENGTHS
+                   if lookup(second, "self_gain", L=length, W=wide, gm_id=STAGE2_GM_ID) >= STAGE2_SELF_GAIN)
+    current6 = STAGE2_RATIO * IBIAS
+    width6 = current6 / lookup(second, "density", L=length6, W=wide, gm_id=STAGE2_GM_ID)
+    fingers6 = fingers_for(width6, 15.0)
+    width6 = fingers6 * snap(width6 / fingers6, 0.5)
+    gm_id6 = at_density(second, "gm_id", L=length6, W=wide, density=current6 / width6)
+    gm6 = gm_id6 * current6
+    vgs6 = at_density(second, "VGS", L=length6, W=wide, density=current6 / width6)
     hot_scale = CORNERS["ss_hot"][3] / IBIAS
-    unit = IBIAS / 2
-    current6 = unit
-    while True:
-        current6 += unit
-        width6 = current6 / density6
-        c1 = cgg_per_um * width6 + JUNCTION_PER_UM * (width1 + MIRROR_WIDTH_GUESS) + WIRE + ROUTE_NODE1
-        c2 = CL + OUTPUT_EXTRA
-        gm6_needed = stage2_gm_needed(P2_RATIO * GBW, c1, c2, CC)
-        gm6_hot = hot_scale * current6 * at_density(hot["nfet_01v8_lvt"], "gm_id", L=length6, W=wide,
-                                                    density=hot_scale * current6 / width6)
-        if gm6_hot >= STAGE2_HOT_MARGIN * gm6_needed or current6 > 20 * IBIAS:
-            break
-    width6 = snap(width6, 0.5)
-    gm6 = STAGE2_GM_ID * current6
-    vgs6 = lookup(second, "VGS", L=length6, W=wide, gm_id=STAGE2_GM_ID)
-    sizes["M6"] = ("nfet_01v8_lvt", width6, length6, fingers_for(width6), current6)
-    notes.update(c1=c1, c2=c2, gm6=gm6, gm6_needed=gm6_needed, gm6_hot=gm6_hot, vgs6=vgs6)
+    gm6_hot = hot_scale * current6 * at_density(hot["nfet_01v8_lvt"], "gm_id", L=length6, W=wide,
+                                                density=hot_scale * current6 / width6)
+    sizes["M6"] = ("nfet_01v8_lvt", width6, length6, fingers6, current6)
 
-    # mirror at the VGS of M6, L from the offset share
+    # mirror a little above VGS6, L from the offset share
+    # At VGS6 itself the mirror would need 52 um at L = 3, and its gate load would pull the
+    # mirror pole toward GBW. 25 mV higher halves that for a systematic offset of 25 mV / A1.
     sigma_pair = math.sqrt(2) * sigma_vt("pfet_01v8_lvt", width1 * length1)
+    vgs3 = vgs6 + MIRROR_VGS_STEP
     for length3 in LENGTHS:
         if length3 < length6:
             continue
-        density3 = at_vgs(second, "density", L=length3, W=wide, vgs=vgs6)
-        gm_id3 = at_vgs(second, "gm_id", L=length3, W=wide, vgs=vgs6)
-        width3 = current1 / density3
+        width3 = current1 / at_vgs(second, "density", L=length3, W=wide, vgs=vgs3)
+        gm_id3 = at_vgs(second, "gm_id", L=length3, W=wide, vgs=vgs3)
         sigma_mirror = math.sqrt(2) * sigma_vt("nfet_01v8_lvt", width3 * length3) * gm_id3 / gm_id1
-        if sigma_mirror <= sigma_pair:
+        if sigma_mirror <= MIRROR_SHARE * sigma_pair:
             break
-    width3 = snap(width3, 0.1)
-    ft3 = at_vgs(second, "ft", L=length3, W=wide, vgs=vgs6)
-    sizes["M3, M4"] = ("nfet_01v8_lvt", width3, length3, fingers_for(width3, 5.0), current1)
+    fingers3 = fingers_for(width3, 8.0)
+    width3 = fingers3 * snap(width3 / fingers3, 0.5)
+    gm_id3 = at_density(second, "gm_id", L=length3, W=wide, density=current1 / width3)
+    sigma_mirror = math.sqrt(2) * sigma_vt("nfet_01v8_lvt", width3 * length3) * gm_id3 / gm_id1
+    ft3 = at_density(second, "ft", L=length3, W=wide, density=current1 / width3)
+    sizes["M3, M4"] = ("nfet_01v8_lvt", width3, length3, fingers3, current1)
     notes.update(gm_id3=gm_id3, sigma_pair=sigma_pair, sigma_mirror=sigma_mirror,
                  mirror_pole=ft3 / 2, offset_3sigma=3 * math.hypot(sigma_pair, sigma_mirror))
 
@@ -397,26 +401,36 @@ def size_core(tables):
                    if lookup(load, "self_gain", L=length, W=wide, gm_id=LOAD_GM_ID) >= LOAD_SELF_GAIN)
     density5 = lookup(load, "density", L=length5, W=wide, gm_id=LOAD_GM_ID)
     current5 = TAIL_RATIO * IBIAS
-    width5 = snap(current5 / density5, 0.5)
-    sizes["M5 (tail)"] = ("pfet_01v8", width5, length5, fingers_for(width5), current5)
+    fingers5 = fingers_for(current5 / density5, 12.0)
+    width5 = fingers5 * snap(current5 / density5 / fingers5, 0.25)
+    sizes["M5 (tail)"] = ("pfet_01v8", width5, length5, fingers5, current5)
     sizes["M7 (load)"] = ("pfet_01v8", snap(width5 * current6 / current5, 0.5), length5,
                           fingers_for(width5 * current6 / current5, 15.0), current6)
-    sizes["vbp diode"] = ("pfet_01v8", snap(width5 * IBIAS / current5, 0.5), length5, 1, IBIAS)
+    sizes["vbp diode"] = ("pfet_01v8", width5 * IBIAS / current5, length5, fingers5 // 2, IBIAS)
 
     # ibias diode and its mirror
     bias = tt["nfet_01v8"]
     width_bias = snap(IBIAS / lookup(bias, "density", L=BIAS_L, W=wide, gm_id=BIAS_GM_ID), 0.5)
     sizes["ibias diode, mirror"] = ("nfet_01v8", width_bias, BIAS_L, 1, IBIAS)
 
-    # compensation
+    # node capacitances and the second pole
+    c1 = (lookup(second, "CGG", L=length6, W=wide, gm_id=STAGE2_GM_ID) / wide * width6
+          + JUNCTION_PER_UM * (width1 + width3) + WIRE + ROUTE_NODE1)
+    c2 = CL + OUTPUT_EXTRA
     p2_tt = second_pole(gm6, c1, c2, CC)
-    rz = nulling_resistor(gm6, p2_tt, CC)
-    notes.update(p2_tt=p2_tt, rz=rz, rz_length=snap(poly_length(rz, RZ_WIDTH), 0.1), cc_side=snap(mim_side(CC), 0.1))
+    p2_hot = second_pole(gm6_hot, c1, c2, CC)
+    notes.update(c1=c1, c2=c2, gm6=gm6, gm_id6=gm_id6, gm6_hot=gm6_hot, vgs6=vgs6, p2_tt=p2_tt, p2_hot=p2_hot)
+
+    # compensation
+    # The zero goes on P2 at tt, 9 % higher in resistance so that it still reaches P2 with
+    # res low (15 % under typical), where the phase margin is least.
+    rz = RZ_RAISE * nulling_resistor(gm6, p2_tt, CC)
+    notes.update(rz=rz, rz_length=snap(poly_length(rz, RZ_WIDTH), 0.5), cc_side=snap(mim_side(CC), 0.1))
 
     # open-loop gain from the self-gains
     gds2 = gm1 / at_density(pair, "self_gain", L=length1, W=wide, density=current1 / width1)
-    gds4 = gm_id3 * current1 / at_vgs(second, "self_gain", L=length3, W=wide, vgs=vgs6)
-    gds6 = gm6 / lookup(second, "self_gain", L=length6, W=wide, gm_id=STAGE2_GM_ID)
+    gds4 = gm_id3 * current1 / at_density(second, "self_gain", L=length3, W=wide, density=current1 / width3)
+    gds6 = gm6 / at_density(second, "self_gain", L=length6, W=wide, density=current6 / width6)
     gm7 = LOAD_GM_ID * current6
     gds7 = gm7 / lookup(load, "self_gain", L=length5, W=wide, gm_id=LOAD_GM_ID)
     notes["gain_db"] = 20 * math.log10(gm1 / (gds2 + gds4) * gm6 / (gds6 + gds7))
@@ -499,10 +513,10 @@ def report(sizes, notes, windows):
     print("\nFigures at tt from the tables")
     print(f"  gm1 {notes['gm1'] * 1e6:.1f} uS at gm/ID {notes['gm_id1']:.1f} (GBW {notes['gm1'] / (2 * math.pi * CC) / 1e6:.1f} MHz)")
     print(f"  C1 {notes['c1'] * 1e15:.0f} fF, C2 {notes['c2'] * 1e12:.2f} pF")
-    print(f"  gm6 {notes['gm6'] * 1e6:.0f} uS at tt, {notes['gm6_hot'] * 1e6:.0f} uS at ss_hot "
-          f"(P2 at {P2_RATIO:.0f} GBW needs {notes['gm6_needed'] * 1e6:.0f} uS)")
-    print(f"  P2 {notes['p2_tt'] / 1e6:.1f} MHz at tt, Rz {notes['rz'] / 1e3:.2f} kOhm puts the zero on it "
-          f"(1/gm6 at ss_hot is {1 / notes['gm6_hot'] / 1e3:.2f} kOhm)")
+    print(f"  gm6 {notes['gm6'] * 1e6:.0f} uS at gm/ID {notes['gm_id6']:.1f} at tt, "
+          f"{notes['gm6_hot'] * 1e6:.0f} uS at ss_hot")
+    print(f"  P2 {notes['p2_tt'] / 1e6:.1f} MHz at tt and {notes['p2_hot'] / 1e6:.1f} MHz at ss_hot, "
+          f"Rz {notes['rz'] / 1e3:.2f} kOhm (1/gm6 at ss_hot is {1 / notes['gm6_hot'] / 1e3:.2f} kOhm)")
     print(f"  VGS6 {notes['vgs6']:.3f} V, mirror at gm/ID {notes['gm_id3']:.1f}, mirror pole about "
           f"{notes['mirror_pole'] / 1e6:.0f} MHz")
     print(f"  offset sigma: pair {notes['sigma_pair'] * 1e3:.2f} mV, mirror {notes['sigma_mirror'] * 1e3:.2f} mV, "

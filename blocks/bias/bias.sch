@@ -8,7 +8,7 @@ T {Bias mirror with power-down} 100 -900 0 0 0.5 0.5 {}
 T {series switch, open while en is low. The wide lvt device drains the pin in 50 ns at ss_cold} 340 -560 0 0 0.2 0.2 {}
 T {ibias diode at gm/ID 18 keeps the pin at 0.67 V at ss_cold for the reference's headroom} 120 -240 0 0 0.2 0.2 {}
 T {1:1 into the vbp diode} 520 -240 0 0 0.2 0.2 {}
-T {vbp diode, 5 uA, same L and density as the OTA tail} 420 -680 0 0 0.2 0.2 {}
+T {vbp diode, 5 uA, same L, density and finger as the OTA tail} 420 -680 0 0 0.2 0.2 {}
 T {power-down pull-up of vbp} 720 -680 0 0 0.2 0.2 {}
 T {power-down pull-down of the diode gate} 720 -240 0 0 0.2 0.2 {}
 T {en complement for bias and precharge} 920 -450 0 0 0.2 0.2 {}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 520 -300 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=M4
 L=1
-W=21
+W=22
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

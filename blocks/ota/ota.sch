@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Two-stage Miller OTA} 100 -900 0 0 0.5 0.5 {}
-T {tail 10 uA, 1/3.5 of M7 at the same density} 440 -760 0 0 0.2 0.2 {}
-T {gm/ID 13 at 5 uA, WL 60 um2 for 2 mV sigma, n-well on vdd} 120 -580 0 0 0.2 0.2 {}
-T {gm/ID 15 at the VGS of M6, WL 29 um2 to hold the offset} 120 -240 0 0 0.2 0.2 {}
-T {gm/ID 20 at 35 uA stays saturated in weak inversion with out at 0.15 V when hot} 940 -240 0 0 0.2 0.2 {}
-T {35 uA, same L and density as M5} 940 -760 0 0 0.2 0.2 {}
-T {Rz 4.8 kOhm puts the zero on P2 at tt and stays above 1/gm6 at ss_hot} 720 -560 0 0 0.2 0.2 {}
+T {tail 10 uA at gm/ID 15.5, wide for a low VSD at sf_cold with 0.6 V in} 440 -760 0 0 0.2 0.2 {}
+T {WL 62.5 um2 for 2 mV sigma, gm/ID 11.3, L 2.5 for self-gain 150, n-well on vdd} 120 -580 0 0 0.2 0.2 {}
+T {25 mV above the VGS of M6, WL 90 um2 for 3/4 of the pair sigma} 120 -240 0 0 0.2 0.2 {}
+T {gm/ID 23.4 at 25 uA holds node 1 at 0.44 V, low enough for the pair at fs_hot} 940 -240 0 0 0.2 0.2 {}
+T {25 uA, same L and density as M5} 940 -760 0 0 0.2 0.2 {}
+T {Rz 10.7 kOhm puts the zero on P2 at tt, 9 % up so it still does with res low} 720 -560 0 0 0.2 0.2 {}
 T {Cc 1 pF} 720 -400 0 0 0.2 0.2 {}
 T {estimated wire loads, with 20 um of route on n1 and mirror and 50 um on out} 100 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 100 -840 0 0 {name=p1 lab=inp}
@@ -23,7 +23,7 @@ C {devices/iopin.sym} 400 -840 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 400 -810 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M5
 L=1
-W=43.5
+W=44
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 920 -270 0 1 {name=l29 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M7
 L=1
-W=109
+W=110
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
