@@ -61,3 +61,13 @@ clean:
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 # end of sizing
+
+# crossings and mismatch, outside CI
+.PHONY: crossings mismatch
+crossings: netlists cosim
+	signoff run crossings/crossings.toml
+	$(PYTHON) crossings/report.py crossings crossings/crossings.toml build/signoff/crossings doc/crossings.rst
+
+mismatch: netlists cosim
+	signoff run crossings/mismatch.toml
+	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst
