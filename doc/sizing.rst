@@ -26,29 +26,29 @@ Blocks and ports
 Running the sizing
 ------------------
 
-You run the sizing from the project root with ``make sizing``. The script sweeps pfet_01v8, nfet_01v8, pfet_01v8_lvt and nfet_01v8_lvt in ngspice at tt, ss_cold, ss_hot and ff_hot. Each sweep holds the drain 0.6 V from the source and steps the gate from 0 to 1.8 V in 5 mV, over nine lengths from 0.35 to 6 um and three widths (1, 3 and 10 um). It is stored as ``build/sizing/DEVICE_CORNER.tsv``, with a title line that gives the row count and a closing ``# end`` line, so that a file cut short is refused when it is read. The script then sizes the devices, checks the input pair's headroom with one operating point per corner and prints the results. A full run takes under a minute with two ngspice runs at a time. ``--reuse`` sizes from the sweep files already in ``build/sizing``. The script exits with status 1 when the pair's VSG leaves its window at any corner.
+You run the sizing from the project root with ``make sizing``. The script sweeps pfet_01v8, nfet_01v8, pfet_01v8_lvt and nfet_01v8_lvt in ngspice at tt, ss_cold, ss_hot and ff_hot. Each sweep holds the drain 0.6 V from the source and steps the gate from 0 to 1.8 V in 5 mV, over ten lengths from 0.35 to 6 um and three widths (1, 3 and 10 um). It is stored as ``build/sizing/DEVICE_CORNER.tsv``, with a title line that gives the row count and a closing ``# end`` line, so that a file cut short is refused when it is read. The script then sizes the devices, checks the input pair's headroom with one operating point at each corner and at each crossing that bounds it, and prints the results. A full run takes under two minutes with two ngspice runs at a time. ``--reuse`` sizes from the sweep files already in ``build/sizing``. The script exits with status 1 when the pair's VSG leaves its window at any of them.
 
 Lookups take the length and width by keyword only, and both must lie on the table's grid. The two grids differ in size and values, so a call with L and W swapped lands off the grid and fails. ``tests/test_gmid.py`` checks this, the lookup against square-law data (gm/ID = 2/Vov), and the refusal of truncated, garbled and missing sweep files.
 
 The steps are these:
 
-1. gm1 = 2 pi GBW Cc = 62.8 uS for GBW 10 MHz and Cc 1 pF. The pair runs at 5 uA a side, so the target is gm/ID 12.6. L is the shortest length whose self-gain there reaches 100, and W follows from the current density. W is then raised to reach a gate area of 60 um2, which sets the pair at gm/ID 12.9.
-2. M6 runs at gm/ID 20. L is the shortest length of at least 0.5 um whose self-gain reaches 50. Its current rises in 2.5 uA steps until gm6 at ss_hot, read from the ss_hot table at 4.25 uA bias, exceeds by 5 % the gm6 that puts P2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) at 3 GBW. C1 is the gate capacitance of M6 from the table plus the drain junctions and the wire load on node 1. The margin covers the gm that M6 loses with ``out`` at 0.15 V, where it sits at 4 UT when hot.
-3. Rz = 1/gm6 + 1/(2 pi P2 Cc) puts the left-half-plane zero on P2 at tt.
-4. The mirror is biased at the VGS of M6, so that node 1 and the mirror gate sit at the same voltage. At each length its width follows from the current density at that VGS, and the shortest length whose input-referred threshold sigma is no larger than the pair's is taken.
-5. The tail, the load and the ``vbp`` diode share one current density, pfet_01v8 at gm/ID 12 and the shortest length with self-gain 200.
-6. The ``ibias`` diode and its mirror are nfet_01v8 at gm/ID 18 with L = 2 um.
+1. gm1 = 2 pi GBW Cc = 62.8 uS for GBW 10 MHz and Cc 1 pF, so the target is gm/ID 12.6 at 5 uA a side. L is the shortest length whose self-gain there reaches 150, which is 2.5 um. W follows from a gate area of 62.5 um2, the area that the offset needs, and puts the pair at gm/ID 11.3 (GBW 9 MHz).
+2. M6 carries five times ``ibias`` (25 uA) at gm/ID 23.4, deep in weak inversion, so that its VGS, and with it node 1, sits at 0.44 V at tt. L is the shortest length whose self-gain there reaches 80, which is 1 um. Its 16 fingers are rounded to a whole 0.5 um.
+3. The mirror is biased 25 mV above the VGS of M6. At each length from that of M6 its width follows from the current density at that VGS, and the shortest length whose input-referred threshold sigma is at most 3/4 of the pair's is taken. Its 4 fingers are rounded to a whole 0.5 um.
+4. The tail, the load and the ``vbp`` diode share one current density, pfet_01v8 at gm/ID 15.5 and the shortest length with self-gain 300. The diode has half the tail's fingers, so its fingers match the tail's.
+5. The ``ibias`` diode and its mirror are nfet_01v8 at gm/ID 18 with L = 2 um.
+6. C1 is the gate capacitance of M6 from the table plus the drain junctions and the wire load on node 1. P2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) is printed at tt and at ss_hot, and Rz = 1/gm6 + 1/(2 pi P2 Cc) puts the left-half-plane zero on P2 at tt, raised by 9 %.
 
 What changed from the 180 nm sizing
 -----------------------------------
 
-**Input pair.** The tutorial uses a standard PMOS pair at gm/ID 10. A pfet_01v8 pair can't follow a 0.6 V input at 1.62 V and -40 C, so the pair is pfet_01v8_lvt. Its n-well is tied to ``vdd`` rather than to the common source. The body effect then lifts the common source when the input is low, which keeps the pair saturated at 0.15 V in at ff_hot. It hardly moves VSG when the input is high, where ss_cold limits the tail. The pair's gate area is 60 um2 because pfet_01v8_lvt matches poorly (10.9 mV um), which puts the pair at gm/ID 12.9 rather than 10.
+**Input pair.** The tutorial uses a standard PMOS pair at gm/ID 10. A pfet_01v8 pair can't follow a 0.6 V input at 1.62 V and -40 C, so the pair is pfet_01v8_lvt. Its n-well is tied to ``vdd`` rather than to the common source. The body effect then lifts the common source when the input is low, which keeps the pair saturated at 0.15 V in. It hardly moves VSG when the input is high, where the tail limits. The pair's gate area is 62.5 um2 because pfet_01v8_lvt matches poorly (10.9 mV um), and its length is 2.5 um for the self-gain that the loop gain needs where the pair's drain has least room (fs, 125 C).
 
-**Mirror load and second stage.** Both are nfet_01v8_lvt, whose lower threshold leaves the pair room at ff_hot with 0.15 V in. The tutorial gives the mirror the same gm/ID as the second stage so that their gate voltages agree. The mirror here keeps that rule in its exact form, the same VGS as M6, but at L = 3 um, where that VGS means gm/ID 15 rather than 20. Its gm is still above gm1, so a mirror of about 10 um2 would have added more input-referred offset than the pair. At 9.6/3 um (29 um2) its share is smaller than the pair's. Its pole falls to about 4 GBW, and the nulling resistor makes up the phase.
+**Mirror load and second stage.** Both are nfet_01v8_lvt, whose lower threshold leaves the pair room with 0.15 V in. The tutorial gives the mirror the same gm/ID as the second stage so that their gate voltages agree. Here M6 is deep in weak inversion, and a mirror at exactly its VGS would need 52 um at L = 3 um, with a gate load that pulls the mirror pole toward GBW. 25 mV above it, the mirror is 30 um wide, and the systematic offset that the difference costs is divided by the first stage's gain (under 0.6 mV at every corner).
 
-**Weak-inversion second stage.** The tutorial sizes the second stage at gm/ID 10 and places P2 at gm/CL. At 125 C a device at moderate inversion leaves saturation with ``out`` at 0.15 V and its gm collapses. M6 runs at gm/ID 20 at 27 C, so its saturation voltage stays near 4 UT (137 mV at 125 C). P2 is computed with C1 included, and M6 is sized at ss_hot rather than at tt, which gives 35 uA.
+**Weak-inversion second stage.** The tutorial sizes the second stage at gm/ID 10 and places P2 at gm/CL. Two things rule that out here. At 125 C a device at moderate inversion leaves saturation with ``out`` at 0.15 V and its gm collapses, and node 1, which is the gate of M6, sets the lowest drain voltage of the input pair. With 0.15 V in at fs and 125 C the pair needs node 1 below about 0.47 V. M6 therefore runs at gm/ID 23.4 on a wide 1 um device, which holds VGS6 at 0.40 V there. Its gate adds 0.85 pF to node 1, so P2 falls to about 2 GBW, and the nulling zero cancels it.
 
-**Nulling resistor.** In the tutorial the zero gm/Cc lies in the right half-plane at 6 GBW. Here Rz (res_high_po, 1.41 um wide, 4.8 kOhm) moves it to the left half-plane onto P2 at tt. Rz only grows at the high-resistance corner, while 1/gm6 is 2.0 kOhm at ss_hot, so the zero stays in the left half-plane.
+**Nulling resistor.** In the tutorial the zero gm/Cc lies in the right half-plane at 6 GBW. Here Rz (res_high_po, 1.41 um wide, 10.7 kOhm) moves it to the left half-plane onto P2. The kit's res_high_po is 15 % under typical at its low corner, and the phase margin is least at ss, 125 C with res low, where M6 is slow and Rz small. Rz is therefore 9 % above the value that puts the zero on P2 at tt. 1/gm6 is 2.5 kOhm at ss_hot, so the zero stays in the left half-plane.
 
 **Wake-up parts.** The tutorial has no power-down. The bias has a series switch that opens ``ibias`` while ``en`` is low, since the reference then saturates its pin toward its own supply. The switch is a wide nfet_01v8_lvt and the diode runs at gm/ID 18. The pin's 0.5 pF then drains back quickly after ``en`` rises, and the pin settles low enough (about 0.7 V) for the reference to stay saturated at ss_cold. Long switches (L = 0.5 um) hold ``vbp`` at ``vdd`` and the diode gate at ``vss`` with little leakage at ff_hot. The pre-charge grounds node 1 and the mirror gate, so that M6 and the mirror start from off and no current flows in power-down.
 
@@ -58,21 +58,21 @@ Final sizes
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
 | Device               | Model         | W (um)  | L (um) | nf | ID (uA) | Set by                                       |
 +======================+===============+=========+========+====+=========+==============================================+
-| M1, M2 (pair)        | pfet_01v8_lvt | 30      | 2      | 4  | 5       | gm1, self-gain 100, area 60 um2              |
+| M1, M2 (pair)        | pfet_01v8_lvt | 25      | 2.5    | 4  | 5       | self-gain 150, area 62.5 um2                 |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| M3, M4 (mirror)      | nfet_01v8_lvt | 9.6     | 3      | 2  | 5       | VGS of M6, offset share                      |
+| M3, M4 (mirror)      | nfet_01v8_lvt | 30      | 3      | 4  | 5       | VGS6 + 25 mV, offset share                   |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| M6 (second stage)    | nfet_01v8_lvt | 35.5    | 0.5    | 4  | 35      | gm/ID 20, P2 at ss_hot                       |
+| M6 (second stage)    | nfet_01v8_lvt | 200     | 1      | 16 | 25      | gm/ID 23.4, self-gain 80                     |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| M5 (tail)            | pfet_01v8     | 14.5    | 1      | 2  | 10      | gm/ID 12, self-gain 200                      |
+| M5 (tail)            | pfet_01v8     | 44      | 1      | 4  | 10      | gm/ID 15.5, self-gain 300                    |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| M7 (load)            | pfet_01v8     | 51      | 1      | 4  | 35      | density of M5                                |
+| M7 (load)            | pfet_01v8     | 110     | 1      | 8  | 25      | density of M5                                |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| Rz                   | res_high_po   | 1.41    | 19.7   |    |         | 4.81 kOhm, zero on P2                        |
+| Rz                   | res_high_po   | 1.41    | 45     |    |         | 10.7 kOhm, zero on P2                        |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
 | Cc                   | cap_mim_m3_1  | 22.2    | 22.2   |    |         | 1 pF                                         |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
-| ``vbp`` diode        | pfet_01v8     | 7       | 1      | 1  | 5       | density of M5                                |
+| ``vbp`` diode        | pfet_01v8     | 22      | 1      | 2  | 5       | density and finger of M5                     |
 +----------------------+---------------+---------+--------+----+---------+----------------------------------------------+
 | ``ibias`` diode and  | nfet_01v8     | 11      | 2      | 1  | 5       | gm/ID 18                                     |
 | its mirror           |               |         |        |    |         |                                              |
@@ -99,74 +99,60 @@ These figures were printed by ``make sizing``. They are estimates from the table
 +-----------------------------------------------+-------------------------+
 | Figure                                        | Value                   |
 +===============================================+=========================+
-| gm1 (gm/ID 12.9)                              | 64.3 uS, GBW 10.2 MHz   |
+| gm1 (gm/ID 11.3)                              | 56.5 uS, GBW 9.0 MHz    |
 +-----------------------------------------------+-------------------------+
-| C1, C2                                        | 104 fF, 2.05 pF         |
+| C1, C2                                        | 882 fF, 2.05 pF         |
 +-----------------------------------------------+-------------------------+
-| gm6 at tt, at ss_hot                          | 700 uS, 495 uS          |
+| gm6 at tt, at ss_hot                          | 585 uS, 403 uS          |
 +-----------------------------------------------+-------------------------+
-| gm6 needed for P2 at 3 GBW                    | 446 uS                  |
+| P2 at tt, at ss_hot                           | 19.7 MHz, 13.5 MHz      |
 +-----------------------------------------------+-------------------------+
-| P2 at tt                                      | 47.0 MHz                |
+| Rz, and 1/gm6 at ss_hot                       | 10.69 kOhm, 2.48 kOhm   |
 +-----------------------------------------------+-------------------------+
-| Rz, and 1/gm6 at ss_hot                       | 4.81 kOhm, 2.02 kOhm    |
+| VGS6, and gm/ID of the mirror                 | 0.441 V, 19.9           |
 +-----------------------------------------------+-------------------------+
-| VGS6, and gm/ID of the mirror at that VGS     | 0.533 V, 15.0           |
+| mirror pole                                   | about 18 MHz            |
 +-----------------------------------------------+-------------------------+
-| mirror pole                                   | about 40 MHz            |
+| offset sigma of the pair, of the mirror       | 1.95 mV, 1.43 mV        |
 +-----------------------------------------------+-------------------------+
-| offset sigma of the pair, of the mirror       | 1.99 mV, 1.67 mV        |
+| offset, 3 sigma                               | 7.3 mV                  |
 +-----------------------------------------------+-------------------------+
-| offset, 3 sigma                               | 7.8 mV                  |
-+-----------------------------------------------+-------------------------+
-| open-loop gain                                | 72.9 dB                 |
+| open-loop gain                                | 72.6 dB                 |
 +-----------------------------------------------+-------------------------+
 
-The headroom window of the pair is printed for each corner and for ff at 125 C with 1.62 V. With ``vin`` at 0.15 V the pair's VSG must be at least the bottom bound, the larger of VGS6 and VGS3 plus VSD1,sat less 0.15 V. With ``vin`` at 0.6 V it must be at most the top bound, vdd - 0.6 V - VSD5,sat. All values are in volts.
+The headroom window of the pair is printed for each corner and for the crossings that bound it: ff at 125 C with 1.62 V, fs at 125 C with 1.62 and 1.98 V, sf at 125 C with 1.62 V, fs at -40 C with 1.62 V and sf at -40 C with 1.62 and 1.98 V. With ``vin`` at 0.15 V the pair's VSG must be at least the bottom bound, the larger of VGS6 and VGS3 plus VSD1,sat less 0.15 V. With ``vin`` at 0.6 V it must be at most the top bound, vdd - 0.6 V - VSD5,sat. All values are in volts.
 
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
-| Case        | VGS6  | VGS3  | VSD1sat | VSD5sat | Bottom | VSG, 0.15 | VSG, 0.6 | Top   |
-+=============+=======+=======+=========+=========+========+===========+==========+=======+
-| tt          | 0.534 | 0.534 | 0.114   | 0.140   | 0.498  | 0.747     | 0.677    | 1.060 |
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
-| ss_cold     | 0.592 | 0.580 | 0.085   | 0.113   | 0.527  | 0.879     | 0.802    | 0.907 |
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
-| ss_hot      | 0.496 | 0.498 | 0.131   | 0.157   | 0.479  | 0.647     | 0.569    | 0.863 |
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
-| ff_hot      | 0.464 | 0.480 | 0.153   | 0.175   | 0.484  | 0.579     | 0.511    | 1.205 |
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
-| ff, 125 C,  | 0.464 | 0.480 | 0.156   | 0.175   | 0.487  | 0.527     | 0.454    | 0.845 |
-| 1.62 V      |       |       |         |         |        |           |          |       |
-+-------------+-------+-------+---------+---------+--------+-----------+----------+-------+
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| Case         | VGS6  | VGS3  | VSD1sat | VSD5sat | Bottom | VSG, 0.15 | VSG, 0.6 | Top   | Margins       |
++==============+=======+=======+=========+=========+========+===========+==========+=======+===============+
+| tt           | 0.442 | 0.468 | 0.132   | 0.092   | 0.451  | 0.772     | 0.702    | 1.108 | 0.322, 0.406  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| ss_cold      | 0.507 | 0.525 | 0.098   | 0.074   | 0.473  | 0.896     | 0.820    | 0.946 | 0.423, 0.126  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| ss_hot       | 0.388 | 0.422 | 0.151   | 0.105   | 0.423  | 0.675     | 0.598    | 0.915 | 0.252, 0.317  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| ff_hot       | 0.361 | 0.400 | 0.178   | 0.115   | 0.428  | 0.612     | 0.545    | 1.265 | 0.184, 0.720  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| ff_hot_1v62  | 0.361 | 0.400 | 0.182   | 0.115   | 0.432  | 0.560     | 0.488    | 0.905 | 0.128, 0.417  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| fs_hot_1v62  | 0.405 | 0.439 | 0.178   | 0.110   | 0.467  | 0.501     | 0.430    | 0.910 | 0.034, 0.480  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| fs_hot_1v98  | 0.405 | 0.439 | 0.174   | 0.110   | 0.463  | 0.552     | 0.486    | 1.270 | 0.088, 0.784  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| sf_hot_1v62  | 0.345 | 0.384 | 0.156   | 0.111   | 0.390  | 0.731     | 0.653    | 0.909 | 0.341, 0.256  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| fs_cold_1v62 | 0.521 | 0.540 | 0.122   | 0.077   | 0.511  | 0.718     | 0.650    | 0.943 | 0.207, 0.293  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| sf_cold_1v62 | 0.462 | 0.485 | 0.101   | 0.078   | 0.436  | 0.950     | 0.872    | 0.942 | 0.513, 0.070  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
+| sf_cold_1v98 | 0.462 | 0.485 | 0.098   | 0.078   | 0.433  | 1.003     | 0.934    | 1.302 | 0.570, 0.369  |
++--------------+-------+-------+---------+---------+--------+-----------+----------+-------+---------------+
 
-The narrowest margins are 40 mV at the bottom for ff at 125 C with 1.62 V and 105 mV at the top for ss_cold. The window is not checked at the skewed process corners, which lie outside the locked set. Note that the kit's fs corner shifts the pfet_01v8_lvt threshold further than ff does. At fs, 125 C and 1.62 V the pair leaves saturation with 0.15 V in and the loop gain drops, and no row covers that case.
+The bottom bound is narrowest at fs, 125 C, 1.62 V (34 mV), where the kit's fs corner raises the pfet_01v8_lvt threshold least and the nfet_01v8_lvt threshold most. The top bound is narrowest at sf, -40 C, 1.62 V (70 mV). The window is an estimate from isolated devices, and the loop bench at each crossing (``doc/crossings.rst``) is the check.
 
 Checks on the schematic
 -----------------------
 
-The sized core was then run in the project's benches, on the schematic with the whole channel around it, with ``signoff sim signoff/whelkmux.toml BENCH --corner CORNER`` (``--samples 0`` for the systematic offset). Loop figures are given for ``vin`` at 0.15 V and 0.6 V.
+The sized core is run in the project's benches with the whole channel around it. The README gives every row at the four corners, ``doc/crossings.rst`` every bench figure at the crossings, and ``doc/mismatch.rst`` the offset over 200 samples.
 
-+-------------------------------+----------------+----------------+----------------+----------------+
-| Figure (bench)                | tt             | ss_cold        | ss_hot         | ff_hot         |
-+===============================+================+================+================+================+
-| phase margin, deg (loop)      | 78.0, 77.5     | 81.1, 80.7     | 77.6, 76.5     | 74.4, 72.5     |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| unity-gain frequency, MHz     | 10.7, 10.5     | 9.9, 9.3       | 6.9, 7.1       | 10.7, 11.5     |
-| (loop)                        |                |                |                |                |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| open-loop gain, dB (loop)     | 62.4, 73.3     | 65.5, 73.0     | 57.1, 72.9     | 51.2, 72.8     |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| wake-up, us (wakeup)          | 0.075          | 0.159          | 0.114          | 0.070          |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| systematic offset, mV         | 0.04, -0.08    | 0.24, 0.13     | 0.01, -0.12    | -0.58, -0.34   |
-| (offset)                      |                |                |                |                |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| active current, uA (supply)   | 55.2           | 44.6           | 47.3           | 66.1           |
-+-------------------------------+----------------+----------------+----------------+----------------+
-| power-down current, uA        | 0.00007        | 0.00005        | 0.0013         | 0.0031         |
-| (supply)                      |                |                |                |                |
-+-------------------------------+----------------+----------------+----------------+----------------+
-
-Over 30 mismatch samples at tt the offset is 8.8 mV (the larger of the absolute mean plus 3 sigma at the two inputs), with a sigma of 2.7 mV.
-
-The open-loop gain falls short of the 80 dB stretch goal. M6 at L = 0.5 um has a self-gain near 72, and a longer M6 would add to C1 and pull P2 below 3 GBW at ss_hot. With ``out`` at 0.15 V the gain drops further, because M6 then sits at 4 UT when hot.
+The open-loop gain with 0.15 V in is 67.9 dB at tt and 53.3 dB at fs, 125 C, 1.62 V, short of the 80 dB stretch goal and of the 60 dB aim at the crossings. With ``out`` at 0.15 V, M6 sits near 4 UT of drain voltage, so its output conductance sets the gain there. A longer M6, a longer mirror or a longer load each added less than 2 dB at tt (``doc/failures.rst``), and a cascode has no room below 0.15 V.

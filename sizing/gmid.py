@@ -522,13 +522,19 @@ def report(sizes, notes, windows):
     print(f"  offset sigma: pair {notes['sigma_pair'] * 1e3:.2f} mV, mirror {notes['sigma_mirror'] * 1e3:.2f} mV, "
           f"3 sigma {notes['offset_3sigma'] * 1e3:.1f} mV")
     print(f"  open-loop gain {notes['gain_db']:.1f} dB")
-    print("\nInput pair headroom window (|VGS| in V; vin 0.15 V against the bottom, 0.6 V against the top)")
+    print("\nInput pair headroom window at the corners and the crossings that bound it")
+    print("(|VGS| in V; vin 0.15 V against the bottom, 0.6 V against the top)")
     print(f"  {'case':12s} {'VGS6':>6s} {'VGS3':>6s} {'VSD1sat':>8s} {'VSD5sat':>8s} {'bottom':>7s} "
-          f"{'|VGS|0.15':>9s} {'|VGS|0.6':>9s} {'top':>7s}  result")
+          f"{'|VGS|0.15':>9s} {'|VGS|0.6':>9s} {'top':>7s} {'margins':>11s}  result")
     for case, values in windows.items():
         print(f"  {case:12s} {values['vgs6']:6.3f} {values['vgs3']:6.3f} {values['vsat1']:8.3f} "
               f"{values['vsat5']:8.3f} {values['bottom']:7.3f} {values['vgs_low']:9.3f} "
-              f"{values['vgs_high']:9.3f} {values['top']:7.3f}  {'inside' if values['ok'] else 'OUTSIDE'}")
+              f"{values['vgs_high']:9.3f} {values['top']:7.3f} "
+              f"{values['vgs_low'] - values['bottom']:5.3f} {values['top'] - values['vgs_high']:5.3f}  "
+              f"{'inside' if values['ok'] else 'OUTSIDE'}")
+    low = min(windows, key=lambda case: windows[case]["vgs_low"] - windows[case]["bottom"])
+    high = min(windows, key=lambda case: windows[case]["top"] - windows[case]["vgs_high"])
+    print(f"  narrowest: bottom at {low}, top at {high}")
 
 
 def main():
