@@ -18,6 +18,31 @@ xcpin vsup pin sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcs out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .ends adc_load
 
+* SAR ADC sampling network: switch, 2 pF and reset
+* Each switch device is 4 um wide, at most 0.96 kOhm from 0.15 to 0.6 V at every corner
+* (ss_hot at 0.6 V), so the switch alone settles 2 pF to 12 bits in 16 ns. Wider devices put
+* more charge on the held sample when they open, and equal widths cancel part of it.
+.subckt adc_sampler out held ack discharge vdd vss
+
+* drive the switch gates
+xtrack ack vss vss vdd vdd track sky130_fd_sc_hd__inv_2
+xtrack_b ack vss vss vdd vdd track_b sky130_fd_sc_hd__buf_2
+xreset_drive discharge vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
+
+* sampling switch
+xswitch_n out track held vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xswitch_p held track_b out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
+* sampling capacitor, 2 pF
+xcs held vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* reset switch, on while the ADC converts
+xreset held reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+.ends adc_sampler
+
 * control driver: kit buffer, so the blocks see a real edge and driver
 .subckt ctl_drive in out vdd vss
 xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2

@@ -2,6 +2,7 @@
 """Bench measurements"""
 
 import argparse
+import bisect
 import cmath
 import math
 import os
@@ -130,6 +131,65 @@ def ready_errors(time, output, ready, levels, threshold):
     return [value - level for value, level in zip(sampled, levels)]
 
 
+def value_at(time, value, moment):
+    """Linear interpolation of `value` at `moment`, which must lie inside the run."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} lies outside the run ({time[0]:g} to {time[-1]:g})")
+    index = bisect.bisect_left(time, moment)
+    if time[index] == moment:
+        return value[index]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return value[index - 1] + share * (value[index] - value[index - 1])
+
+
+def rising_edges(time, value, threshold):
+    """Interpolated times at which `value` rises through `threshold`, with the index after each."""
+    edges = []
+    for index in range(1, len(time)):
+        if value[index - 1] < threshold <= value[index]:
+            share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+            edges.append((time[index - 1] + share * (time[index] - time[index - 1]), index))
+    return edges
+
+
+def sample_errors(time, ready, ack, held, levels, threshold, delay):
+    """Held sample error after each rising edge of ack, against the expected levels in order.
+
+    The sample is the held voltage `delay` after ack crosses the threshold. Each ack must rise
+    while its own ready is high, and stay high until the sample, or a channel was lost or
+    sampled before the switch had opened for good.
+    """
+    edges = rising_edges(time, ack, threshold)
+    readies = rising_edges(time, ready, threshold)
+    if len(edges) != len(levels):
+        raise MeasureError(f"ack rose {len(edges)} times, expected {len(levels)}")
+    if len(readies) != len(levels):
+        raise MeasureError(f"ready rose {len(readies)} times, expected {len(levels)}")
+
+    # pair each ack with the ready before it
+    for number, ((edge, _), (rise, start)) in enumerate(zip(edges, readies)):
+        if edge < rise:
+            raise MeasureError(f"ack {number} rose at {edge:g}, before ready {number} at {rise:g}")
+        for index in range(start, len(time)):
+            if time[index] >= edge:
+                break
+            if ready[index] < threshold:
+                raise MeasureError(f"ready {number} fell at {time[index]:g}, before ack {number} at {edge:g}")
+
+    # read the held voltage after each edge
+    samples = []
+    for edge, start in edges:
+        moment = edge + delay
+        for index in range(start, len(time)):
+            if time[index] > moment:
+                break
+            if ack[index] < threshold:
+                raise MeasureError(f"ack fell again {(time[index] - edge) * 1e9:.3g} ns after "
+                                   f"its edge at {edge:g}, before the sample at {delay * 1e9:.3g} ns")
+        samples.append(value_at(time, held, moment))
+    return [value - level for value, level in zip(samples, levels)]
+
+
 def run_folder_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
@@ -149,11 +209,13 @@ def main(argv=None):
     loop.add_argument("voltage_run")
     loop.add_argument("current_run")
 
-    scan = commands.add_parser("scan", help="worst output error at the rising edges of ready")
-    scan.add_argument("data")
-    scan.add_argument("--levels", required=True, help="expected level at each ready, comma separated")
+    scan = commands.add_parser("scan", help="worst output error at ready and worst held sample error")
+    scan.add_argument("data", help="time, out, ready, ack and the held sample, in that order")
+    scan.add_argument("--levels", required=True, help="expected level of each channel, comma separated")
     scan.add_argument("--repeat", type=int, default=1)
-    scan.add_argument("--threshold", type=float, help="ready threshold (default: half of SIGNOFF_VDD)")
+    scan.add_argument("--threshold", type=float, help="ready and ack threshold (default: half of SIGNOFF_VDD)")
+    scan.add_argument("--sample-delay", type=float, default=5e-9,
+                      help="time from the rising edge of ack to the held sample (default 5 ns)")
 
     arguments = parser.parse_args(argv)
     try:
@@ -178,7 +240,7 @@ def main(argv=None):
             print(f"phase_margin_deg = {margin:.4g}")
 
         elif arguments.command == "scan":
-            time, output, ready = read_table(run_folder_path(arguments.data), 3)
+            time, output, ready, ack, held = read_table(run_folder_path(arguments.data), 5)
             levels = [float(level) for level in arguments.levels.split(",")] * arguments.repeat
             threshold = arguments.threshold
             if threshold is None:
@@ -188,7 +250,11 @@ def main(argv=None):
             errors = ready_errors(time, output, ready, levels, threshold)
             for number, error in enumerate(errors):
                 print(f"note: ready {number} error {error * 1e3:+.3f} mV")
+            held_errors = sample_errors(time, ready, ack, held, levels, threshold, arguments.sample_delay)
+            for number, error in enumerate(held_errors):
+                print(f"note: sample {number} error {error * 1e3:+.3f} mV")
             print(f"worst_error_mv = {max(abs(error) for error in errors) * 1e3:.4g}")
+            print(f"sample_error_mv = {max(abs(error) for error in held_errors) * 1e3:.4g}")
 
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

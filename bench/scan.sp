@@ -27,7 +27,7 @@ xs7 in7 0 sensor level=0.6
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vstart start 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.6u {vdd} 0.601u 0
-+ 12u 0 12.001u {vdd} 12.1u {vdd} 12.101u 0)
++ 17u 0 17.001u {vdd} 17.1u {vdd} 17.101u 0)
 
 * wake_cycles 30 (1.5 us) and settle_cycles 20 (1 us)
 xseq clk rst_n start ack
@@ -35,16 +35,18 @@ xseq clk rst_n start ack
 + 0 0 vdig 0 vdig 0 0 0
 + en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ready busy channel0 channel1 channel2
 + vdig 0 seq_cosim
-xadc clk ready ack 0 adc_handshake
+
+* SAR ADC control and sampling network
+xadc clk ready ack discharge 0 adc_control
+xsampler out held ack discharge vdig 0 adc_sampler
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out ibias en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 whelkmux
-xload out 0 adc_load
 
 .control
-save v(out) v(ready)
-tran 1n 22.5u 0 2n
+save v(out) v(ready) v(ack) v(held)
+tran 1n 34u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata scan.txt v(out) v(ready)
+wrdata scan.txt v(out) v(ready) v(ack) v(held)
 .endc
 .end

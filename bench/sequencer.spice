@@ -1,4 +1,4 @@
-* Sequencer co-simulation and ADC handshake
+* Sequencer co-simulation and ADC control
 
 * co-simulated sequencer with kit drivers on its outputs
 * Bits go in ascending order on the ports (wake0 is the least significant). The d_cosim
@@ -55,24 +55,73 @@ xchannel1 achannel1 vss vss vdd vdd channel1 sky130_fd_sc_hd__buf_2
 xchannel2 achannel2 vss vss vdd vdd channel2 sky130_fd_sc_hd__buf_2
 .ends seq_cosim
 
-* ADC handshake, a one-cycle ack two clk cycles after ready rises
-.subckt adc_handshake clk ready ack vss
+* SAR ADC control
+* A sample is taken by opening the switch as ack rises. ack stays high through a conversion
+* of 30 clk cycles, while the reset switch empties the capacitor, and the switch then closes
+* onto out with the capacitor discharged. The next sample waits for ready and for 8 cycles
+* (400 ns) of tracking since the switch closed.
+.subckt adc_control clk ready ack discharge vss
 
 * sample clk and ready
-ahandclock [%vd(clk vss)] [dclk] hand_clock
-ahandready [%vd(ready vss)] [dready] hand_data
-.model hand_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model hand_data adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+aadcclock [%vd(clk vss)] [dclk] adc_clock
+aadcready [%vd(ready vss)] [dready] adc_data
+.model adc_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model adc_data adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
-* find the rising edge of ready
-aseen dready dclk null null seen null hand_flop
-aseen_last seen dclk null null seen_last null hand_flop
-arise [seen ~seen_last] rise hand_gate
-.model hand_flop d_dff clk_delay=200p set_delay=200p reset_delay=200p rise_delay=100p fall_delay=100p ic=0
-.model hand_gate d_and rise_delay=100p fall_delay=100p
+* sample once ready is high and the last tracking time is over
+atake [dready ~dbusy] take adc_gate
+.model adc_gate d_and rise_delay=100p fall_delay=100p
 
-* register the ack pulse and drive it with 1 ns edges
-aack rise dclk null null dack null hand_flop
-aackout [dack] [%vd(ack vss)] hand_out
-.model hand_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-.ends adc_handshake
+* count the edges since the sample
+* The sample is taken on edge 0, and stage k is high from edge k - 1 to edge k.
+astage1 take dclk null null stage1 null adc_flop
+astage2 stage1 dclk null null stage2 null adc_flop
+astage3 stage2 dclk null null stage3 null adc_flop
+astage4 stage3 dclk null null stage4 null adc_flop
+astage5 stage4 dclk null null stage5 null adc_flop
+astage6 stage5 dclk null null stage6 null adc_flop
+astage7 stage6 dclk null null stage7 null adc_flop
+astage8 stage7 dclk null null stage8 null adc_flop
+astage9 stage8 dclk null null stage9 null adc_flop
+astage10 stage9 dclk null null stage10 null adc_flop
+astage11 stage10 dclk null null stage11 null adc_flop
+astage12 stage11 dclk null null stage12 null adc_flop
+astage13 stage12 dclk null null stage13 null adc_flop
+astage14 stage13 dclk null null stage14 null adc_flop
+astage15 stage14 dclk null null stage15 null adc_flop
+astage16 stage15 dclk null null stage16 null adc_flop
+astage17 stage16 dclk null null stage17 null adc_flop
+astage18 stage17 dclk null null stage18 null adc_flop
+astage19 stage18 dclk null null stage19 null adc_flop
+astage20 stage19 dclk null null stage20 null adc_flop
+astage21 stage20 dclk null null stage21 null adc_flop
+astage22 stage21 dclk null null stage22 null adc_flop
+astage23 stage22 dclk null null stage23 null adc_flop
+astage24 stage23 dclk null null stage24 null adc_flop
+astage25 stage24 dclk null null stage25 null adc_flop
+astage26 stage25 dclk null null stage26 null adc_flop
+astage27 stage26 dclk null null stage27 null adc_flop
+astage28 stage27 dclk null null stage28 null adc_flop
+astage29 stage28 dclk null null stage29 null adc_flop
+astage30 stage29 dclk null null stage30 null adc_flop
+astage31 stage30 dclk null null stage31 null adc_flop
+astage32 stage31 dclk null null stage32 null adc_flop
+astage33 stage32 dclk null null stage33 null adc_flop
+astage34 stage33 dclk null null stage34 null adc_flop
+astage35 stage34 dclk null null stage35 null adc_flop
+astage36 stage35 dclk null null stage36 null adc_flop
+astage37 stage36 dclk null null stage37 null adc_flop
+.model adc_flop d_dff clk_delay=200p set_delay=200p reset_delay=200p rise_delay=100p fall_delay=100p ic=0
+
+* hold ack to edge 30, reset from edge 1 to 29, stay busy to edge 37
+* The reset switch turns on an edge after the switch opens and off an edge before it closes,
+* so out never sees the reset switch.
+aack take stage30 dclk null null dack null adc_jk
+adischarge stage1 stage29 dclk null null ddischarge null adc_jk
+abusy take stage37 dclk null null dbusy null adc_jk
+.model adc_jk d_jkff clk_delay=200p set_delay=200p reset_delay=200p rise_delay=100p fall_delay=100p ic=0
+
+* drive ack and the reset control with 1 ns edges
+aadcout [dack ddischarge] [%vd(ack vss) %vd(discharge vss)] adc_out
+.model adc_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+.ends adc_control
