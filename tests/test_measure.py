@@ -1,6 +1,8 @@
 """Bench measurement tests"""
 
 import cmath
+import contextlib
+import io
 import math
 import os
 import sys
@@ -150,6 +152,75 @@ class ReadyErrors(unittest.TestCase):
         time, output, ready = self.scan_signal(levels, (0, 0, 0, 0))
         with self.assertRaises(measure.MeasureError):
             measure.ready_errors(time, output, ready, levels + [0.2], 0.9)
+
+
+class SampleErrors(unittest.TestCase):
+    LEVELS = [0.2, 0.5]
+
+    def scan_case(self, name):
+        return measure.read_table(os.path.join(CASES, name), 5)
+
+    def test_known_samples(self):
+        print("samples: held error after each ack of a two-channel scan")
+        time, output, ready, ack, held = self.scan_case("scan_two_channels.txt")
+        errors = measure.sample_errors(time, ready, ack, held, self.LEVELS, 0.9, 5e-9)
+        self.assertEqual(len(errors), 2)
+        self.assertAlmostEqual(errors[0], -0.002, places=9)
+        self.assertAlmostEqual(errors[1], 0.003, places=9)
+        ready_errors = measure.ready_errors(time, output, ready, self.LEVELS, 0.9)
+        self.assertAlmostEqual(ready_errors[0], 0.0004, places=9)
+        self.assertAlmostEqual(ready_errors[1], -0.0009, places=9)
+
+    def test_value_between_points(self):
+        print("samples: the held value is interpolated between two points")
+        self.assertAlmostEqual(measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.5), 5.0, places=12)
+        self.assertAlmostEqual(measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 1.0), 2.0, places=12)
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 3.5)
+
+    def test_short_ack_fails(self):
+        print("samples: an ack that falls before the sample is read fails")
+        time, _, ready, ack, held = self.scan_case("scan_short_ack.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.sample_errors(time, ready, ack, held, self.LEVELS, 0.9, 5e-9)
+        # the same file passes when the sample is read while ack is still high
+        errors = measure.sample_errors(time, ready, ack, held, self.LEVELS, 0.9, 2e-9)
+        self.assertAlmostEqual(errors[1], 0.003, places=9)
+
+    def test_missing_ack_fails(self):
+        print("samples: fewer acks than channels fails")
+        time, _, ready, ack, held = self.scan_case("scan_two_channels.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.sample_errors(time, ready, ack, held, self.LEVELS + [0.3], 0.9, 5e-9)
+
+    def test_ack_after_its_ready_fails(self):
+        print("samples: an ack that comes after its ready has fallen fails")
+        time, _, ready, ack, held = self.scan_case("scan_two_channels.txt")
+        # end the second ready at 2.02 us, before its ack at 2.05 us
+        ready = [0.0 if 2.02e-6 <= moment <= 2.1e-6 else value for moment, value in zip(time, ready)]
+        with self.assertRaises(measure.MeasureError):
+            measure.sample_errors(time, ready, ack, held, self.LEVELS, 0.9, 5e-9)
+
+    def test_garbled_scan_fails(self):
+        print("samples: a garbled scan file fails")
+        with self.assertRaises(measure.MeasureError):
+            self.scan_case("scan_garbled.txt")
+
+    def test_command_prints_both_figures(self):
+        print("samples: the scan command prints both figures and fails on bad files")
+        arguments = ["--threshold", "0.9", "--levels", "0.2,0.5"]
+        os.environ["SIGNOFF_DIR"] = CASES
+        try:
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                self.assertEqual(measure.main(["scan", "scan_two_channels.txt"] + arguments), 0)
+            self.assertIn("worst_error_mv = 0.9\n", printed.getvalue())
+            self.assertIn("sample_error_mv = 3\n", printed.getvalue())
+            for name in ("scan_garbled.txt", "scan_short_ack.txt", "absent.txt"):
+                with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+                    self.assertEqual(measure.main(["scan", name] + arguments), 1, name)
+        finally:
+            del os.environ["SIGNOFF_DIR"]
 
 
 class Files(unittest.TestCase):
