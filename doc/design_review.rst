@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the last two entries. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, and the runs at the crossings and with the ADC's sampling network added the rest. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -42,4 +42,16 @@ The plan of the channel was reviewed before design work by reviewers who had onl
    * - An ADC that holds ``ack`` high through a 1 us conversion acknowledges the next channel as soon as it is ready, before that channel is sampled.
      - serious
      - ``ack`` is synchronous to ``clk`` and means that the sample was taken. It is accepted only after it has been seen low while the current ``ready`` is high.
-     - The logic bench with a long ``ack``, which is not built yet and stands in ``signoff/pending``. The ``scan`` rows use a one-cycle ``ack``.
+     - The logic bench with a long ``ack``, which is not built yet and stands in ``signoff/pending``. The ``scan`` bench holds ``ack`` for a 30-cycle conversion, and its ``sample_error`` row checks every held sample.
+   * - The ADC empties its 2 pF during each conversion, so its switch closes onto ``out`` with the capacitor at 0 V and ``out`` dips by up to 0.52 V. A sample taken before the buffer recovers is wrong, however well the channel had settled at ``ready``.
+     - serious
+     - The ADC tracks for at least 5 cycles (250 ns) after it closes its switch before it samples. The buffer recovers to 1 mV in 226 ns at ss_cold. The scan bench drives the real switch, capacitor and reset switch, and tracks for 8 cycles.
+     - ``sample_error`` row, every held sample of the ``scan`` bench at every corner.
+   * - A one-cycle ``ack`` falls before the next ``ready`` rises, so the rule that an ``ack`` counts only once it has been seen low while ``ready`` is high is never exercised, and a sequencer that took a held ``ack`` would pass the scan with channels lost.
+     - serious
+     - The scan bench's ADC holds ``ack`` through a conversion of 30 cycles, longer than ``settle_cycles`` + 3, so every ``ready`` after the first of a scan rises while ``ack`` is still high.
+     - ``sample_error`` row. ``bench/measure.py`` fails unless ``ack`` rises exactly once within each of the 16 ``ready`` pulses of the two scans.
+   * - At fs, 125 C and 1.62 V, outside the four corners, the pair's drain had 118 mV against a saturation voltage of 170 mV with 0.15 V in, and the loop gain fell to 30 dB.
+     - serious
+     - Second stage deep in weak inversion (200/1 um), which lowers node 1, with a wider tail and a longer pair. ``make sizing`` prints the window at the fs and sf crossings.
+     - ``make crossings`` (``doc/crossings.rst``, 53.3 dB there now against a 60 dB aim, every binding row met) and the window that ``make sizing`` prints.

@@ -57,3 +57,29 @@ Unknown outputs after reset in Icarus
 -------------------------------------
 
 With ``rst_n`` set to 0 in its declaration, Icarus sees no falling edge, so the outputs stayed unknown until the first clock. The reset test that is still to be written must drive ``rst_n`` from unknown to 0, or run the clock during reset.
+
+Input pair out of saturation at fs, 125 C
+-----------------------------------------
+
+With 0.15 V in at fs, 125 C and 1.62 V, a crossing that the four corners skip, the input pair device on the node 1 side had 118 mV of source-drain voltage against a saturation voltage of 170 mV, and the loop gain fell to 30.3 dB (38.2 dB at 1.98 V, 45.2 dB at ff, 125 C, 1.62 V). The kit's fs corner pairs a fast pfet_01v8_lvt, whose VSG is small, with a slow nfet_01v8_lvt, whose VGS sets node 1 high. The pair was 30/2 um, the second stage 35.5/0.5 um at gm/ID 20 and the tail 14.5/1 um. The headroom window in ``make sizing`` was not computed at fs and sf, so it showed every case inside.
+
+The second stage is now 200/1 um at gm/ID 23.4, which lowers node 1 by about 90 mV, the mirror 30/3 um, the pair 25/2.5 um and the tail 44/1 um, with a load and a nulling resistor to match. The window is printed at the fs and sf crossings too, and its narrowest margins are 34 mV at the bottom (fs, 125 C, 1.62 V) and 70 mV at the top (sf, -40 C, 1.62 V). Every device is saturated at every crossing, and every binding row is met at all of them (``doc/crossings.rst``).
+
+Three attempts were made at the 60 dB aim for the loop gain with 0.15 V in at every crossing. Each result is from ``signoff run crossings/crossings.toml`` at fs, 125 C, 1.62 V, the worst crossing.
+
+1. Attempt 0 was the sizes above before the change: 30.3 dB, with the pair out of saturation.
+2. Attempt 1 took the new second stage and mirror, a 43.5 um tail, a 109 um load, a 21 um ``vbp`` diode and Rz of 45 um: 53.1 dB, lowest phase margin 59.1 deg (ss, 125 C, res low). This was kept as the fix.
+3. Attempt 2 rounded the tail, load and diode to the sizing script's rule (44, 110 and 22 um): 53.3 dB, lowest phase margin 58.8 deg. This is the design now.
+
+The 60 dB aim is still missed at fs, 125 C (53.3 dB at 1.62 V and 58.7 dB at 1.98 V), and met at every other crossing. With ``out`` at 0.15 V the second stage has about 4 UT of drain voltage when hot, and its output conductance sets the gain there.
+
+Stretch gain of 80 dB
+---------------------
+
+Three attempts were made at the 80 dB stretch goal for the DC gain at tt with 0.15 V in, from 67.9 dB. Each was run with ``signoff sim signoff/whelkmux.toml loop --corner tt`` on an edited netlist. None was kept.
+
+1. Second stage at L = 2 um and W = 400 um, the same VGS: 69.9 dB, and the phase margin fell to 39.1 deg at tt, because the gate doubled the capacitance of node 1.
+2. Mirror at L = 6 um and W = 60 um: 69.2 dB, with the phase margin down from 66.3 to 58.7 deg at tt, which leaves no room at ss, 125 C with res low.
+3. Load at L = 2 um and W = 220 um: 68.3 dB, phase margin 57.6 deg at tt.
+
+No attempt gained 2 dB. With ``out`` at 0.15 V the second stage works at the edge of saturation, where a longer channel barely lowers its output conductance, and a cascode has no room. 80 dB would need a third gain stage or a boosted first stage, which the window at fs, 125 C can't hold.

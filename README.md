@@ -6,7 +6,7 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
  in0 ──[prot]──┐
  in1 ──[prot]──┤  mux8                           core
   ...          ├──[tgate x8]── muxout ──┬────────────────────────────┐
- in7 ──[prot]──┘       ▲                │  ota: lvt pair, Miller Cc   ├── out ──┤├ 2 pF ADC
+ in7 ──[prot]──┘       ▲                │  ota: lvt pair, Miller Cc   ├── out ──/ 2 pF ADC
                        │ sel0..sel7     │  and Rz, lvt second stage   │
  ibias ─────────────── │ ───────────────┼── bias ── precharge ────────┘
                        │                     ▲ en
@@ -38,7 +38,7 @@ The DC gain reaches 73.3 dB with 0.6 V in. The scan runs at 20 MHz with `wake_cy
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply for every block |
 | `in0` to `in7` | analog input | 0.15 to 0.6 V | source impedance up to 10 kOhm |
-| `out` | analog output | 0.15 to 0.6 V | drives 2 pF directly |
+| `out` | analog output | 0.15 to 0.6 V | drives the ADC's 2 pF sampling network |
 | `ibias` | analog input | 5 uA +-15 %, sunk | from the chip's reference, opened while `en` is low |
 | `en` | digital input | 1.8 V CMOS | high: bias and OTA on; low: power-down and pre-charge |
 | `sel0` to `sel7` | digital input | 1.8 V CMOS | one-hot channel select, all low allowed |
@@ -58,6 +58,20 @@ The sequencer `whelkmux_seq` has these ports.
 | `channel[2:0]`, `busy` | output | channel in use, scan in progress |
 
 After `start` the sequencer raises `en` with channel 0, counts `wake_cycles` and raises `ready`. An `ack` counts only once it has been seen low while `ready` is high, so an ADC that holds `ack` through a long conversion never releases the next channel early. After the `ack` it drops `sel` for one whole cycle, selects the next channel, counts `settle_cycles` and raises `ready` again, up to channel 7, and then drops `en`. An `ack` that has not come 256 cycles after `ready` ends the scan and powers the channel down.
+
+### ADC contract
+
+The ADC samples `out` with its own switch into its 2 pF capacitor, and empties the capacitor while it converts. It opens its switch only while `ready` is high, and raises `ack` on the `clk` edge at which it opens it, so `ack` means that the sample is held. When the switch closes again onto the empty capacitor, `out` dips by up to 0.52 V, so the ADC must track for the recovery time below before it samples again. The testbench's ADC converts for 30 cycles, longer than `settle_cycles` + 3, so the next `ready` rises while `ack` is still high, and the sequencer waits until it has seen `ack` low.
+
+| Item | Requirement | Scan testbench |
+|---|---|---|
+| Sample (switch opens) | on a `clk` edge while `ready` is high, with `ack` raised on that edge | first edge after `ready` |
+| `ack` | synchronous to `clk`, within 256 cycles of `ready`, and low on at least one edge while `ready` is high | high for 30 cycles |
+| Switch closes | after the next channel's `ready` has risen | 30 cycles after `ack` |
+| Tracking before the next sample | at least 250 ns (5 cycles at 20 MHz) | 8 cycles |
+| `settle_cycles` | at least 3 at 20 MHz | 20 |
+
+The buffer recovers from the kick to within 1 mV in at most 226 ns (ss_cold), and with 4 cycles of tracking a held sample moved by 1.9 mV. With `settle_cycles` at 3 the error at `ready` is 0.39 mV at ss_cold, and at 2 it is 1.13 mV. These counts come from scratch runs of the scan testbench at ss_cold on the sizes of commit 4242090, and hold for an ADC whose switch stays open while the channel changes. An ADC that closes its switch before the next `ready` loads the channel change with 2 pF and needs its own run.
 
 ## Using it
 
