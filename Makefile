@@ -57,9 +57,15 @@ clean:
 	rm -rf build
 
 # sizing
+# The report is a file, so that `make all` and `make test` in one build run the sweeps once.
 .PHONY: sizing
-sizing:
-	$(PYTHON) sizing/gmid.py --out build/sizing
+sizing: build/sizing/report.txt
+	@cat $<
+
+build/sizing/report.txt: sizing/gmid.py
+	mkdir -p build/sizing
+	$(PYTHON) sizing/gmid.py --out build/sizing > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
 # end of sizing
 
 # crossings and mismatch, outside CI
