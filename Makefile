@@ -15,9 +15,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists cosim test check clean
 .SECONDEXPANSION:
 
-all: netlists cosim sizing
+all: netlists cosim sizing layout
 
-netlists: $(LEAVES:%=build/%.spice) $(LEAVES:%=build/lvs/%.spice)
+netlists: $(LEAVES:%=build/%.spice) $(LEAVES:%=build/lvs/%.spice) build/lvs/core.spice
 
 # simulation view, with the estimated wire loads
 build/%.spice: blocks/$$*/$$*.sch | build
@@ -29,7 +29,11 @@ build/lvs/%.spice: blocks/$$*/$$*.sch | build/lvs
 	$(XSCHEM) --tcl 'set lvs_ignore 1; set lvs_netlist 1' -o build/lvs -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-build build/lvs:
+# core for LVS, reaching the leaves' LVS views
+build/lvs/core.spice: spice/core.spice build/lvs/ota.spice build/lvs/bias.spice build/lvs/precharge.spice
+	cat $^ > $@
+
+build build/lvs build/layout:
 	mkdir -p $@
 
 # sequencer
@@ -55,6 +59,24 @@ check: test
 
 clean:
 	rm -rf build
+
+# core layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+layout: build/layout/core.gds
+
+# Magic writes the device cells into the folder it runs in
+build/layout/core.gds: layout/core.tcl | build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && $(MAGIC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# a generated picture for the documents, outside all
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/layout.png
+# end of core layout
 
 # sizing
 .PHONY: sizing

@@ -1,0 +1,751 @@
+# whelkmux core layout
+
+# Device sizes: model, total W, L and fingers, as in the schematics (um)
+array set size {
+    pair       {pfet_01v8_lvt 25    2.5  4}
+    tail       {pfet_01v8     43.5  1    4}
+    mirror     {nfet_01v8_lvt 30    3    4}
+    stage2     {nfet_01v8_lvt 200   1    16}
+    load       {pfet_01v8     109   1    8}
+    switch     {nfet_01v8_lvt 8     0.5  1}
+    diode      {nfet_01v8     11    2    1}
+    copy       {nfet_01v8     11    2    1}
+    vbpdiode   {pfet_01v8     21    1    2}
+    vbpup      {pfet_01v8     1     0.5  1}
+    diodedown  {nfet_01v8     1     0.5  1}
+    invp       {pfet_01v8     1     0.15 1}
+    invn       {nfet_01v8     0.5   0.15 1}
+    holdn1     {nfet_01v8     1     0.15 1}
+    holdmirror {nfet_01v8     1     0.15 1}
+}
+
+# Rz and Cc: W and L (um)
+array set passive {
+    rz {1.41 45}
+    cc {22.2 22.2}
+}
+
+set cellname core
+set unit 0.005
+
+# Snap to the 5 nm grid
+proc on_grid {value} {
+    global unit
+    return [expr {round($value / $unit) * $unit}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    set left [on_grid [expr {min($x1, $x2)}]]
+    set right [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top [on_grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Wires: horizontal on metal2, vertical on metal3 unless told
+proc hwire {y x1 x2 {layer metal2} {width 0.3}} {
+    set half [expr {$width / 2}]
+    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {x y1 y2 {layer metal3} {width 0.4}} {
+    set half [expr {$width / 2}]
+    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc square {layer x y side} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set half [expr {$side / 2.0}]
+    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias with their landing pads
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.4
+    square metal3 $x $y 0.5
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# Read a saved cell's rectangles, by layer, in um
+proc read_rects {name} {
+    set scale 0.01
+    set layer ""
+    set rects [dict create]
+    set handle [open $name.mag]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale 1 2} $line]} {
+            set scale 0.005
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+# Make a kit device cell, save it, and note its terminals in its own frame
+proc make_cell {model args} {
+    global geometry cellname
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    if {[info exists geometry($name,bbox)]} {
+        return $name
+    }
+    load $name
+    save $name
+    load $cellname
+    set rects [read_rects $name]
+
+    # bounding box of the drawn layers
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer list} $rects {
+        if {$layer eq "checkpaint"} continue
+        foreach r $list {
+            set x1 [expr {min($x1, [lindex $r 0])}]
+            set y1 [expr {min($y1, [lindex $r 1])}]
+            set x2 [expr {max($x2, [lindex $r 2])}]
+            set y2 [expr {max($y2, [lindex $r 3])}]
+        }
+    }
+    set geometry($name,bbox) [list $x1 $y1 $x2 $y2]
+
+    # source and drain strips: metal1 over each diffusion contact
+    set strips {}
+    foreach layer {pdiffc ndiffc} {
+        if {[dict exists $rects $layer]} {
+            foreach r [dict get $rects $layer] {
+                lassign $r a b c d
+                lappend strips [list [expr {($a + $c) / 2}] [expr {$b - 0.06}] [expr {$d + 0.06}]]
+            }
+        }
+    }
+    set geometry($name,strips) [lsort -real -index 0 $strips]
+
+    # gate pads: metal1 over each poly contact, above and below the channel
+    set top {}
+    set bottom {}
+    if {[dict exists $rects polycont]} {
+        foreach r [dict get $rects polycont] {
+            lassign $r a b c d
+            set pad [list [expr {$a - 0.06}] [expr {$b - 0.03}] [expr {$c + 0.06}] [expr {$d + 0.03}]]
+            if {$b > 0} {lappend top $pad} else {lappend bottom $pad}
+        }
+    }
+    set geometry($name,top) [lsort -real -index 0 $top]
+    set geometry($name,bottom) [lsort -real -index 0 $bottom]
+
+    # resistor heads and capacitor plates
+    foreach layer {xpolycontact mimcapcontact via3 metal3} {
+        if {[dict exists $rects $layer]} {
+            set geometry($name,$layer) [lsort -real -index 1 [dict get $rects $layer]]
+        }
+    }
+    return $name
+}
+
+# Place a cell with its own origin at (x, y)
+proc place {instance name x y} {
+    global placed
+    box 0um 0um 0um 0um
+    getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
+    identify $instance
+    set placed($instance) [list $name [on_grid $x] [on_grid $y]]
+}
+
+# Terminals of a placed instance, in the top cell's frame
+proc strip {instance index} {
+    global geometry placed
+    lassign $placed($instance) name x y
+    lassign [lindex $geometry($name,strips) $index] xc y1 y2
+    return [list [expr {$x + $xc}] [expr {$y + $y1}] [expr {$y + $y2}]]
+}
+
+proc strip_count {instance} {
+    global geometry placed
+    return [llength $geometry([lindex $placed($instance) 0],strips)]
+}
+
+proc pads {instance side} {
+    global geometry placed
+    lassign $placed($instance) name x y
+    set result {}
+    foreach pad $geometry($name,$side) {
+        lassign $pad a b c d
+        lappend result [list [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]]
+    }
+    return $result
+}
+
+proc bbox {instance} {
+    global geometry placed
+    lassign $placed($instance) name x y
+    lassign $geometry($name,bbox) a b c d
+    return [list [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]]
+}
+
+# Join every gate pad on one side with a metal1 bar; return the bar
+proc gate_bar {instance side} {
+    set list [pads $instance $side]
+    lassign [lindex $list 0] x1 y1
+    lassign [lindex $list end] - - x2 y2
+    paint_rect metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Drop a via from a strip onto a metal2 track at y
+proc strip_via {instance index y} {
+    lassign [strip $instance $index] x
+    via1 $x $y
+    return $x
+}
+
+# Tap ring around an inner box: contacts on the straight runs, metal1 all round.
+# Returns the centre lines of the ring's metal1: left, bottom, right, top.
+proc ring {kind x1 y1 x2 y2} {
+    set t 0.17
+    set corner 0.48
+    if {$kind eq "n"} {
+        set tap nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set tap psubdiff
+        set contact psubdiffcont
+    }
+    set ox1 [expr {$x1 - $t}]
+    set oy1 [expr {$y1 - $t}]
+    set ox2 [expr {$x2 + $t}]
+    set oy2 [expr {$y2 + $t}]
+
+    # tap diffusion and local interconnect
+    foreach layer [list $tap locali] {
+        paint_rect $layer $ox1 $oy1 $ox2 $y1
+        paint_rect $layer $ox1 $y2 $ox2 $oy2
+        paint_rect $layer $ox1 $oy1 $x1 $oy2
+        paint_rect $layer $x2 $oy1 $ox2 $oy2
+    }
+
+    # contacts to the tap and to metal1, short of the corners
+    foreach layer [list $contact viali] {
+        paint_rect $layer [expr {$ox1 + $corner}] $oy1 [expr {$ox2 - $corner}] $y1
+        paint_rect $layer [expr {$ox1 + $corner}] $y2 [expr {$ox2 - $corner}] $oy2
+        paint_rect $layer $ox1 [expr {$oy1 + $corner}] $x1 [expr {$oy2 - $corner}]
+        paint_rect $layer $x2 [expr {$oy1 + $corner}] $ox2 [expr {$oy2 - $corner}]
+    }
+
+    # metal1 over the whole ring
+    set m 0.075
+    paint_rect metal1 [expr {$ox1 - $m}] [expr {$oy1 - $m}] [expr {$ox2 + $m}] [expr {$y1 + $m}]
+    paint_rect metal1 [expr {$ox1 - $m}] [expr {$y2 - $m}] [expr {$ox2 + $m}] [expr {$oy2 + $m}]
+    paint_rect metal1 [expr {$ox1 - $m}] [expr {$oy1 - $m}] [expr {$x1 + $m}] [expr {$oy2 + $m}]
+    paint_rect metal1 [expr {$x2 - $m}] [expr {$oy1 - $m}] [expr {$ox2 + $m}] [expr {$oy2 + $m}]
+
+    if {$kind eq "n"} {
+        paint_rect nwell [expr {$ox1 - 0.2}] [expr {$oy1 - 0.2}] [expr {$ox2 + 0.2}] [expr {$oy2 + 0.2}]
+    }
+    set c [expr {$t / 2}]
+    return [list [expr {$x1 - $c}] [expr {$y1 - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}]]
+}
+
+# Tie a dummy's strips and its gate pads on one side together with metal1,
+# and run the tie sideways to x
+proc tie_dummy {instance side x} {
+    set first [strip $instance 0]
+    set last [strip $instance end]
+    lassign [lindex [pads $instance $side] 0] - py1 - py2
+    if {$side eq "top"} {
+        set y1 [expr {[lindex $first 2] - 0.4}]
+        set y2 $py2
+    } else {
+        set y1 $py1
+        set y2 [expr {[lindex $first 1] + 0.4}]
+    }
+    paint_rect metal1 [expr {[lindex $first 0] - 0.115}] $y1 [expr {[lindex $last 0] + 0.115}] $y2
+    paint_rect metal1 [lindex $first 0] $py1 $x $py2
+}
+
+proc fingers {key} {
+    global size
+    lassign $size($key) model width length count
+    return [list $model [expr {double($width) / $count}] $length $count]
+}
+
+# Label a port on metal at a point
+proc port_label {name layer x y} {
+    square $layer $x $y 0.4
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name FreeSans 0.2um 0 0 0 center $layer
+    port make
+}
+
+
+# Vias from every strip of a multi-finger device onto two tracks:
+# even strips (sources) at y_source, odd strips (drains) at y_drain
+proc finger_tracks {instance y_source y_drain} {
+    for {set index 0} {$index < [strip_count $instance]} {incr index} {
+        if {$index % 2} {
+            strip_via $instance $index $y_drain
+        } else {
+            strip_via $instance $index $y_source
+        }
+    }
+}
+
+# A row of single devices in one ring, gates up into tracks above the row and
+# strips down into tracks below it. Each device is {instance key gate source drain}.
+# Strips on the rail net run down to the ring instead of a track.
+proc channel_row {kind x0 y0 devices gate_nets strip_nets rail} {
+    global geometry size gap
+    set track_pitch 0.7
+
+    # place, diffusions aligned at the bottom
+    set x $x0
+    set previous_lvt 0
+    foreach device $devices {
+        lassign $device instance key
+        lassign [fingers $key] model width length count
+        set name [make_cell $model w $width l $length nf $count guard 0 topc 1 botc 0]
+        lassign $geometry($name,bbox) bx1 by1 bx2 by2
+        set lvt [string match *lvt $model]
+        if {$x > $x0} {
+            set x [expr {$x + $gap + ($lvt || $previous_lvt ? 0.6 : 0)}]
+        }
+        set strip_bottom [lindex $geometry($name,strips) 0 1]
+        place $instance $name [expr {$x - $bx1}] [expr {$y0 - $strip_bottom}]
+        set x [expr {$x - $bx1 + $bx2}]
+        set previous_lvt $lvt
+    }
+    set x1 [expr {$x0 - $gap}]
+    set x2 [expr {$x + $gap}]
+
+    # gate tracks above the highest pad
+    set top -1e9
+    foreach device $devices {
+        foreach pad [pads [lindex $device 0] top] {
+            set top [expr {max($top, [lindex $pad 3])}]
+        }
+    }
+    set y [expr {$top + 0.55}]
+    foreach net $gate_nets {
+        set track(gate,$net) $y
+        hwire $y $x1 $x2
+        set y [expr {$y + $track_pitch}]
+    }
+    set y2 [expr {$y - $track_pitch + 0.55}]
+
+    # strip tracks below the row
+    set y [expr {$y0 - 0.55}]
+    foreach net $strip_nets {
+        set track(strip,$net) $y
+        hwire $y $x1 $x2
+        set y [expr {$y - $track_pitch}]
+    }
+    set y1 [expr {$y + $track_pitch - 0.55}]
+
+    set lines [ring $kind $x1 $y1 $x2 $y2]
+    set rail_y [lindex $lines 1]
+
+    # gates up, strips down
+    foreach device $devices {
+        lassign $device instance key gate source drain
+        lassign [gate_bar $instance top] bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2}]
+        vwire $xc $by1 [expr {$track(gate,$gate) + 0.16}] metal1 0.3
+        via1 $xc $track(gate,$gate)
+        for {set index 0} {$index < [strip_count $instance]} {incr index} {
+            lassign [strip $instance $index] sx sy1
+            set net [expr {$index % 2 ? $drain : $source}]
+            if {$net eq $rail} {
+                vwire $sx $sy1 $rail_y metal1 0.23
+            } else {
+                vwire $sx $sy1 [expr {$track(strip,$net) - 0.16}] metal1 0.23
+                via1 $sx $track(strip,$net)
+            }
+        }
+    }
+    return [list [array get track] $lines]
+}
+
+
+drc off
+load $cellname
+box 0um 0um 0um 0um
+
+set gap 0.6
+set pitch_gap 0.3
+set bus_pitch 1.0
+set ring_gap 2.0
+
+# Bias pfets in one ring on vdd, at the bottom
+
+set bias_p [channel_row n 0 0 {
+    {vbpdiode vbpdiode vbp vdd vbp}
+    {vbpup vbpup en vdd vbp}
+    {invp invp en vdd enb}
+} {vbp en} {vbp enb} vdd]
+array set bias_p_track [lindex $bias_p 0]
+lassign [lindex $bias_p 1] bias_p_left bias_p_bottom bias_p_right bias_p_top
+
+# Bias nfets and pre-charge switches in one ring on vss, above them
+
+set strip_nets {mirror n1 nbias enb vbp ibias}
+set bias_n_y [expr {$bias_p_top + $ring_gap + 0.085 + 1.1 + ([llength $strip_nets] - 1) * 0.7}]
+set bias_n [channel_row p 0 $bias_n_y {
+    {holdmirror holdmirror enb vss mirror}
+    {holdn1 holdn1 enb vss n1}
+    {diodedown diodedown enb vss nbias}
+    {invn invn en vss enb}
+    {diode diode nbias vss nbias}
+    {copy copy nbias vss vbp}
+    {switch switch en ibias nbias}
+} {enb en nbias} $strip_nets vss]
+array set bias_n_track [lindex $bias_n 0]
+lassign [lindex $bias_n 1] bias_n_left bias_n_bottom bias_n_right bias_n_top
+
+# Mirror load: one row, ABAB with a dummy at each end, on vss
+
+lassign [fingers mirror] model mirror_width length count
+set mirror_unit [make_cell $model w $mirror_width l $length nf 1 guard 0 topc 1 botc 0]
+lassign $geometry($mirror_unit,bbox) mx1 my1 mx2 my2
+set mirror_pitch [expr {$mx2 - $mx1 + $pitch_gap}]
+set mirror_row D
+for {set index 0} {$index < $count} {incr index} {
+    lappend mirror_row A B
+}
+lappend mirror_row D
+
+set inner_left [expr {$bias_n_left + 0.085}]
+if {abs($bias_p_left - $bias_n_left) > 0.01} {
+    error "the bias rings do not line up on the left"
+}
+set mirror_y [expr {$bias_n_top + $ring_gap + 0.085 + $gap - $my1}]
+set mirror_x0 [expr {$inner_left + $gap - $mx1}]
+set column 0
+foreach side $mirror_row {
+    set instance mirror_$column
+    place $instance $mirror_unit [expr {$mirror_x0 + $column * $mirror_pitch}] $mirror_y
+    set side_of($instance) $side
+    incr column
+}
+set mirror_columns $column
+set mirror_x2 [expr {$mirror_x0 + ($column - 1) * $mirror_pitch + $mx2}]
+set mirror_ring [ring p [expr {$inner_left}] [expr {$mirror_y + $my1 - $gap}] \
+    [expr {$mirror_x2 + $gap}] [expr {$mirror_y + $my2 + $gap}]]
+lassign $mirror_ring mirror_left mirror_bottom mirror_right mirror_top
+
+# Input pair: two rows, ABBA over BAAB, a dummy at each end, on vdd
+
+lassign [fingers pair] model pair_width length count
+if {$count % 4} {
+    error "the pair's finger count $count is not a multiple of 4"
+}
+set pair_unit [make_cell $model w $pair_width l $length nf [expr {$count / 4}] guard 0]
+lassign $geometry($pair_unit,bbox) ux1 uy1 ux2 uy2
+set pair_pitch [expr {$ux2 - $ux1 + $pitch_gap}]
+set rows {{D A B B A D} {D B A A B D}}
+
+# gate tracks between the rows: inn (A) over inp (B)
+set row_y(2) [expr {$mirror_top + $ring_gap + 0.085 + $gap - $uy1}]
+set bottom_pad_y1 [lindex $geometry($pair_unit,bottom) 0 1]
+set top_pad_y2 [lindex $geometry($pair_unit,top) 0 3]
+set gate_track(B) [expr {$row_y(2) + $top_pad_y2 + 0.55}]
+set gate_track(A) [expr {$gate_track(B) + 0.75}]
+set row_y(1) [expr {$gate_track(A) + 0.55 - $bottom_pad_y1}]
+
+set pair_x0 [expr {$inner_left + $gap - $ux1}]
+foreach row {1 2} {
+    foreach side [lindex $rows [expr {$row - 1}]] column {0 1 2 3 4 5} {
+        set instance pair${row}_$column
+        place $instance $pair_unit [expr {$pair_x0 + $column * $pair_pitch}] $row_y($row)
+        set side_of($instance) $side
+    }
+}
+set pair_x1 [expr {$pair_x0 + $ux1}]
+set pair_x2 [expr {$pair_x0 + 5 * $pair_pitch + $ux2}]
+
+# tail device above the pair, in the same ring
+lassign [fingers tail] model tail_width length count
+set tail_cell [make_cell $model w $tail_width l $length nf $count guard 0 topc 1 botc 0]
+lassign $geometry($tail_cell,bbox) tx1 ty1 tx2 ty2
+set tail_x [expr {($pair_x1 + $pair_x2) / 2}]
+set tail_y [expr {$row_y(1) + $uy2 + $gap - $ty1}]
+place tail $tail_cell $tail_x $tail_y
+
+set pair_ring [ring n $inner_left [expr {$row_y(2) + $uy1 - $gap}] \
+    [expr {max($pair_x2, $tail_x + $tx2) + $gap}] [expr {$tail_y + $ty2 + $gap}]]
+lassign $pair_ring pair_left pair_bottom pair_right pair_top
+
+# Buses: mirror and n1 on the left, tail, vbp and the bias nets on the right
+
+set bus(mirror) [expr {$pair_left - 1.2}]
+set bus(n1) [expr {$bus(mirror) - $bus_pitch}]
+set left_edge [expr {$bus(n1) - 1.0}]
+set bus(tail) [expr {$pair_right + 1.2}]
+set bus(vbp) [expr {max($bus(tail), max($mirror_right, $bias_n_right, $bias_p_right) + 1.2) + $bus_pitch}]
+set bus(nbias) [expr {$bus(vbp) + $bus_pitch}]
+set bus(enb) [expr {$bus(nbias) + $bus_pitch}]
+set bus(en) [expr {$bus(enb) + $bus_pitch}]
+set bus(n1_right) [expr {$bus(en) + $bus_pitch}]
+
+# Pair wiring
+
+set offset [expr {$pair_width / 4}]
+foreach row {1 2} {
+    set y $row_y($row)
+    set track(A) [expr {$y + $offset}]
+    set track(B) [expr {$y - $offset}]
+
+    # tracks over the row: mirror drains (A) above, tail, n1 drains (B) below
+    hwire $track(A) $bus(mirror) $pair_x2
+    via2 $bus(mirror) $track(A)
+    hwire $track(B) $bus(n1) $pair_x2
+    via2 $bus(n1) $track(B)
+    hwire $y $pair_x1 $bus(tail)
+    via2 $bus(tail) $y
+
+    foreach column {0 1 2 3 4 5} {
+        set instance pair${row}_$column
+        set side $side_of($instance)
+        if {$side eq "D"} {
+            # dummies: drain, source and gate on vdd through the ring
+            set outer [expr {$row == 1 ? "top" : "bottom"}]
+            tie_dummy $instance $outer [expr {$column == 0 ? $pair_left : $pair_right}]
+            continue
+        }
+        finger_tracks $instance $y $track($side)
+
+        # gate: pads toward the middle, then a jog to the side's track
+        set inner [expr {$row == 1 ? "bottom" : "top"}]
+        lassign [gate_bar $instance $inner] gx1 gy1 gx2 gy2
+        set shift [expr {min(0.45, ($gx2 - $gx1) / 2 - 0.15)}]
+        if {$shift < 0.23} {
+            error "the pair's gate pads are too narrow for two jogs side by side"
+        }
+        set xc [expr {($gx1 + $gx2) / 2 + ($row == 1 ? -$shift : $shift)}]
+        set ty $gate_track($side)
+        if {$row == 1} {
+            vwire $xc [expr {$ty - 0.16}] $gy2 metal1 0.3
+        } else {
+            vwire $xc $gy1 [expr {$ty + 0.16}] metal1 0.3
+        }
+        via1 $xc $ty
+    }
+}
+
+# gate tracks out to the ports on the left
+hwire $gate_track(A) $left_edge $pair_x2
+hwire $gate_track(B) $left_edge $pair_x2
+port_label inn metal2 [expr {$left_edge + 0.2}] $gate_track(A)
+port_label inp metal2 [expr {$left_edge + 0.2}] $gate_track(B)
+
+# tail: sources on vdd across the ring, drains to the tail bus, gate to vbp
+set vdd_y [expr {$tail_y + $tail_width / 4}]
+set drain_y [expr {$tail_y - $tail_width / 4}]
+finger_tracks tail $vdd_y $drain_y
+hwire $vdd_y $pair_left $pair_right
+via1 $pair_left $vdd_y
+via1 $pair_right $vdd_y
+hwire $drain_y [lindex [strip tail 0] 0] $bus(tail)
+via2 $bus(tail) $drain_y
+vwire $bus(tail) $row_y(2) $drain_y
+lassign [gate_bar tail top] gx1 gy1 gx2 gy2
+set vbp_top [expr {($gy1 + $gy2) / 2}]
+via1 [expr {$gx2 - 0.16}] $vbp_top
+hwire $vbp_top [expr {$gx2 - 0.16}] $bus(vbp)
+via2 $bus(vbp) $vbp_top
+
+# Mirror wiring
+
+set mirror_track(A) [expr {$mirror_y + $mirror_width / 4}]
+set mirror_track(B) [expr {$mirror_y - $mirror_width / 4}]
+hwire $mirror_track(A) $bus(mirror) $mirror_x2
+via2 $bus(mirror) $mirror_track(A)
+hwire $mirror_track(B) $bus(n1) $bus(n1_right)
+via2 $bus(n1) $mirror_track(B)
+via2 $bus(n1_right) $mirror_track(B)
+hwire $mirror_y $mirror_left $mirror_right
+via1 $mirror_left $mirror_y
+via1 $mirror_right $mirror_y
+
+for {set column 0} {$column < $mirror_columns} {incr column} {
+    set instance mirror_$column
+    set side $side_of($instance)
+    if {$side eq "D"} {
+        tie_dummy $instance top [expr {$column == 0 ? $mirror_left : $mirror_right}]
+        continue
+    }
+    finger_tracks $instance $mirror_y $mirror_track($side)
+}
+
+# one gate bar over every active unit, dropped onto the mirror track
+lassign [lindex [pads mirror_1 top] 0] gx1 gy1
+lassign [lindex [pads mirror_[expr {$mirror_columns - 2}] top] end] - - gx2 gy2
+paint_rect metal1 $gx1 $gy1 $gx2 $gy2
+lassign [lindex [pads mirror_1 top] 0] a - c
+set xc [expr {($a + $c) / 2}]
+via1 $xc [expr {($gy1 + $gy2) / 2}]
+vwire $xc $mirror_track(A) [expr {($gy1 + $gy2) / 2}] metal2 0.3
+
+# Bias wiring
+
+# mirror and n1 buses from the pair down to the pre-charge switches
+vwire $bus(mirror) $bias_n_track(strip,mirror) [expr {$row_y(1) + $offset}]
+vwire $bus(n1) $bias_n_track(strip,n1) $row_y(1)
+foreach net {mirror n1} {
+    hwire $bias_n_track(strip,$net) $bus($net) [expr {$bias_n_left + 0.5}]
+    via2 $bus($net) $bias_n_track(strip,$net)
+}
+
+# ibias out to the left edge
+hwire $bias_n_track(strip,ibias) $left_edge [expr {$bias_n_left + 0.5}]
+port_label ibias metal2 [expr {$left_edge + 0.2}] $bias_n_track(strip,ibias)
+
+# bias nets to their buses on the right
+foreach {kind net} {gate enb gate en gate nbias strip nbias strip enb strip vbp} {
+    set y $bias_n_track($kind,$net)
+    hwire $y [expr {$bias_n_right - 0.5}] $bus($net)
+    via2 $bus($net) $y
+}
+
+# bias pfets to their buses on the right
+foreach {kind net} {gate vbp gate en strip vbp strip enb} {
+    set y $bias_p_track($kind,$net)
+    hwire $y [expr {$bias_p_right - 0.5}] $bus($net)
+    via2 $bus($net) $y
+}
+
+# Second stage and load, with Rz beside them
+
+# Put one multi-finger device in its own ring, with a source track on the ring
+# and a drain track; return the ring's lines and the tracks
+proc device_in_ring {instance key kind x0 y0} {
+    global geometry gap
+    lassign [fingers $key] model width length count
+    set name [make_cell $model w $width l $length nf $count guard 0 topc 1 botc 0]
+    lassign $geometry($name,bbox) bx1 by1 bx2 by2
+    set x [expr {$x0 + 0.085 + $gap - $bx1}]
+    set y [expr {$y0 + 0.085 + $gap - $by1}]
+    place $instance $name $x $y
+    set lines [ring $kind [expr {$x0 + 0.085}] [expr {$y0 + 0.085}] \
+        [expr {$x + $bx2 + $gap}] [expr {$y + $by2 + $gap + 1.0}]]
+    lassign $lines left - right
+    set source_y [expr {$y + $width / 4}]
+    set drain_y [expr {$y - $width / 4}]
+    finger_tracks $instance $source_y $drain_y
+    hwire $source_y $left $right
+    via1 $left $source_y
+    via1 $right $source_y
+    lassign [gate_bar $instance top] gx1 gy1 gx2 gy2
+    set gate_x [expr {$gx1 + 0.16}]
+    set gate_y [expr {$gy2 + 0.5}]
+    vwire $gate_x $gy1 [expr {$gate_y + 0.16}] metal1 0.3
+    via1 $gate_x $gate_y
+    return [list $lines $source_y $drain_y $gate_y $gate_x]
+}
+
+lassign $passive(rz) rz_width rz_length
+set rz_cell [make_cell res_high_po_1p41 w $rz_width l $rz_length guard 0]
+lassign $geometry($rz_cell,bbox) rx1 ry1 rx2 ry2
+set rz_x [expr {$bus(n1_right) + 1.5 - $rx1}]
+set rz_y [expr {$bias_n_bottom + 1.0 - $ry1}]
+place rz $rz_cell $rz_x $rz_y
+set right_x0 [expr {$rz_x + $rx2 + 2.0}]
+
+lassign [device_in_ring stage2 stage2 p $right_x0 [expr {$bias_n_bottom - 0.085}]] \
+    stage2_ring stage2_source stage2_drain stage2_gate stage2_gate_x
+lassign $stage2_ring stage2_left stage2_bottom stage2_right stage2_top
+lassign [device_in_ring load load n $right_x0 [expr {$pair_bottom - 0.085}]] \
+    load_ring load_source load_drain load_gate load_gate_x
+lassign $load_ring load_left load_bottom load_right load_top
+
+# vss from the bias ring, vdd from the pair's ring
+hwire $stage2_source [expr {$bias_n_right - 0.5}] $stage2_left
+via1 $bias_n_right $stage2_source
+hwire $load_source [expr {$pair_right - 0.5}] $load_left
+via1 $pair_right $load_source
+
+# gates: n1 and vbp from their buses
+hwire $stage2_gate $bus(n1_right) $stage2_gate_x
+via2 $bus(n1_right) $stage2_gate
+hwire $load_gate $bus(vbp) $load_gate_x
+via2 $bus(vbp) $load_gate
+
+# Rz: n1 at the bottom, zero at the top
+set rz_pads [lsort -real -index 1 $geometry($rz_cell,xpolycontact)]
+set rz_bottom [expr {$rz_y + ([lindex $rz_pads 0 1] + [lindex $rz_pads 0 3]) / 2}]
+set rz_top [expr {$rz_y + ([lindex $rz_pads end 1] + [lindex $rz_pads end 3]) / 2}]
+via1 $rz_x $rz_bottom
+hwire $rz_bottom $bus(n1_right) $rz_x
+via2 $bus(n1_right) $rz_bottom
+
+# Cc beside the load, bottom plate on out
+
+lassign $passive(cc) cc_width cc_length
+set cc_cell [make_cell cap_mim_m3_1 w $cc_width l $cc_length]
+lassign $geometry($cc_cell,bbox) cx1 cy1 cx2 cy2
+set cc_x [expr {max($load_right, $stage2_left + 2.0) + 2.0 - $cx1}]
+set cc_y [expr {$load_bottom - $cy1}]
+place cc $cc_cell $cc_x $cc_y
+
+# out: stage 2 drains up a metal3 bus onto the bottom plate, load drains
+# straight onto the plate
+set out_x [expr {$cc_x + $cx1 - 0.25}]
+hwire $load_drain [lindex [strip load 0] 0] $out_x
+via2 $out_x $load_drain
+hwire $stage2_drain [lindex [strip stage2 0] 0] \
+    [expr {max($out_x, [lindex [strip stage2 end] 0])}]
+via2 $out_x $stage2_drain
+vwire $out_x $stage2_drain [expr {$cc_y + $cy1 + 1.0}] metal3 0.6
+port_label out metal3 $out_x [expr {$stage2_top + 1.0}]
+
+# zero: Rz's top head up to metal4 and across onto the top plate
+set plate [lindex $geometry($cc_cell,mimcapcontact) 0]
+set plate_x [expr {$cc_x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
+set plate_y [expr {$cc_y + ([lindex $plate 1] + [lindex $plate 3]) / 2}]
+via1 $rz_x $rz_top
+via2 $rz_x $rz_top
+via3 $rz_x $rz_top
+hwire $rz_top $rz_x $plate_x metal4 1.0
+vwire $plate_x $rz_top $plate_y metal4 1.0
+
+# Supplies
+
+# join the two vss rings, and the two vdd rings by a strap on the left
+vwire $bias_n_left $bias_n_top $mirror_bottom metal1 0.32
+set strap [expr {$left_edge - 0.8}]
+vwire $strap [expr {($bias_p_bottom + $bias_p_top) / 2}] [expr {$pair_top - 1.0}] metal1 1.0
+hwire [expr {($bias_p_bottom + $bias_p_top) / 2}] $strap $bias_p_left metal1 0.5
+hwire [expr {$pair_top - 1.0}] $strap $pair_left metal1 0.5
+port_label vdd metal1 $strap [expr {$pair_top - 2.0}]
+port_label vss metal1 $bias_n_left [expr {($bias_n_bottom + $bias_n_top) / 2}]
+
+# Right buses, each from its lowest stop to its highest
+array set stops [list \
+    vbp [list $vbp_top $bias_n_track(strip,vbp) $bias_p_track(gate,vbp) $bias_p_track(strip,vbp) $load_gate] \
+    nbias [list $bias_n_track(gate,nbias) $bias_n_track(strip,nbias)] \
+    enb [list $bias_n_track(gate,enb) $bias_n_track(strip,enb) $bias_p_track(strip,enb)] \
+    en [list $bias_n_track(gate,en) $bias_p_track(gate,en) [expr {$bias_p_bottom - 1.0}]] \
+    n1_right [list $mirror_track(B) $stage2_gate $rz_bottom]]
+foreach net [array names stops] {
+    set list [lsort -real $stops($net)]
+    vwire $bus($net) [lindex $list 0] [lindex $list end]
+}
+port_label en metal3 $bus(en) [expr {$bias_p_bottom - 0.8}]
+
+save $cellname
+gds write core.gds
+quit -noprompt
