@@ -494,6 +494,7 @@ lassign $pair_ring pair_left pair_bottom pair_right pair_top
 set bus(mirror) [expr {$pair_left - 1.2}]
 set bus(n1) [expr {$bus(mirror) - $bus_pitch}]
 set left_edge [expr {$bus(n1) - 1.0}]
+set strap [expr {$left_edge - 0.8}]
 set bus(tail) [expr {$pair_right + 1.2}]
 set bus(vbp) [expr {max($bus(tail), max($mirror_right, $bias_n_right, $bias_p_right) + 1.2) + $bus_pitch}]
 set bus(nbias) [expr {$bus(vbp) + $bus_pitch}]
@@ -556,9 +557,12 @@ port_label inp metal2 [expr {$left_edge + 0.2}] $gate_track(B)
 set vdd_y [expr {$tail_y + $tail_width / 4}]
 set drain_y [expr {$tail_y - $tail_width / 4}]
 finger_tracks tail $vdd_y $drain_y
-hwire $vdd_y $pair_left $pair_right
+hwire $vdd_y $strap $pair_right
+
+# tie the pair's n-well and ring to vdd
 via1 $pair_left $vdd_y
 via1 $pair_right $vdd_y
+
 hwire $drain_y [lindex [strip tail 0] 0] $bus(tail)
 via2 $bus(tail) $drain_y
 vwire $bus(tail) $row_y(2) $drain_y
@@ -675,8 +679,12 @@ lassign $load_ring load_left load_bottom load_right load_top
 # vss from the bias ring, vdd from the pair's ring
 hwire $stage2_source [expr {$bias_n_right - 0.5}] $stage2_left
 via1 $bias_n_right $stage2_source
-hwire $load_source [expr {$pair_right - 0.5}] $load_left
-via1 $pair_right $load_source
+if {$vdd_y < $load_top + 1.0} {
+    error "the vdd track at $vdd_y does not clear the load's ring"
+}
+hwire $vdd_y $pair_right $load_left
+via1 $load_left $vdd_y
+vwire $load_left $load_top $vdd_y metal1 0.32
 
 # gates: n1 and vbp from their buses
 hwire $stage2_gate $bus(n1_right) $stage2_gate_x
@@ -726,11 +734,10 @@ vwire $plate_x $rz_top $plate_y metal4 1.0
 
 # join the two vss rings, and the two vdd rings by a strap on the left
 vwire $bias_n_left $bias_n_top $mirror_bottom metal1 0.32
-set strap [expr {$left_edge - 0.8}]
-vwire $strap [expr {($bias_p_bottom + $bias_p_top) / 2}] [expr {$pair_top - 1.0}] metal1 1.0
+vwire $strap [expr {($bias_p_bottom + $bias_p_top) / 2}] $vdd_y metal1 1.0
 hwire [expr {($bias_p_bottom + $bias_p_top) / 2}] $strap $bias_p_left metal1 0.5
-hwire [expr {$pair_top - 1.0}] $strap $pair_left metal1 0.5
-port_label vdd metal1 $strap [expr {$pair_top - 2.0}]
+via1 $strap $vdd_y
+port_label vdd metal1 $strap [expr {$vdd_y - 2.0}]
 port_label vss metal1 $bias_n_left [expr {($bias_n_bottom + $bias_n_top) / 2}]
 
 # Right buses, each from its lowest stop to its highest
