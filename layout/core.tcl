@@ -390,20 +390,10 @@ set pitch_gap 0.3
 set bus_pitch 1.0
 set ring_gap 2.0
 
-# Bias pfets in one ring on vdd, at the bottom
-
-set bias_p [channel_row n 0 0 {
-    {vbpdiode vbpdiode vbp vdd vbp}
-    {vbpup vbpup en vdd vbp}
-    {invp invp en vdd enb}
-} {vbp en} {vbp enb} vdd]
-array set bias_p_track [lindex $bias_p 0]
-lassign [lindex $bias_p 1] bias_p_left bias_p_bottom bias_p_right bias_p_top
-
-# Bias nfets and pre-charge switches in one ring on vss, above them
+# Bias nfets and pre-charge switches in one ring on vss, at the bottom
 
 set strip_nets {mirror n1 nbias enb vbp ibias}
-set bias_n_y [expr {$bias_p_top + $ring_gap + 0.085 + 1.1 + ([llength $strip_nets] - 1) * 0.7}]
+set bias_n_y [expr {0.085 + 1.1 + ([llength $strip_nets] - 1) * 0.7}]
 set bias_n [channel_row p 0 $bias_n_y {
     {holdmirror holdmirror enb vss mirror}
     {holdn1 holdn1 enb vss n1}
@@ -429,9 +419,6 @@ for {set index 0} {$index < $count} {incr index} {
 lappend mirror_row D
 
 set inner_left [expr {$bias_n_left + 0.085}]
-if {abs($bias_p_left - $bias_n_left) > 0.01} {
-    error "the bias rings do not line up on the left"
-}
 set mirror_y [expr {$bias_n_top + $ring_gap + 0.085 + $gap - $my1}]
 set mirror_x0 [expr {$inner_left + $gap - $mx1}]
 set column 0
@@ -489,12 +476,21 @@ set pair_ring [ring n $inner_left [expr {$row_y(2) + $uy1 - $gap}] \
     [expr {max($pair_x2, $tail_x + $tx2) + $gap}] [expr {$tail_y + $ty2 + $gap}]]
 lassign $pair_ring pair_left pair_bottom pair_right pair_top
 
+# Bias pfets in one ring on vdd, beside the tail
+
+set bias_p [channel_row n [expr {$pair_right + 2.7 + $gap}] [expr {$pair_bottom + 1.885}] {
+    {vbpdiode vbpdiode vbp vdd vbp}
+    {vbpup vbpup en vdd vbp}
+    {invp invp en vdd enb}
+} {vbp en} {vbp enb} vdd]
+array set bias_p_track [lindex $bias_p 0]
+lassign [lindex $bias_p 1] bias_p_left bias_p_bottom bias_p_right bias_p_top
+
 # Buses: mirror and n1 on the left, tail, vbp and the bias nets on the right
 
 set bus(mirror) [expr {$pair_left - 1.2}]
 set bus(n1) [expr {$bus(mirror) - $bus_pitch}]
 set left_edge [expr {$bus(n1) - 1.0}]
-set strap [expr {$left_edge - 0.8}]
 set bus(tail) [expr {$pair_right + 1.2}]
 set bus(vbp) [expr {max($bus(tail), max($mirror_right, $bias_n_right, $bias_p_right) + 1.2) + $bus_pitch}]
 set bus(nbias) [expr {$bus(vbp) + $bus_pitch}]
@@ -557,7 +553,7 @@ port_label inp metal2 [expr {$left_edge + 0.2}] $gate_track(B)
 set vdd_y [expr {$tail_y + $tail_width / 4}]
 set drain_y [expr {$tail_y - $tail_width / 4}]
 finger_tracks tail $vdd_y $drain_y
-hwire $vdd_y $strap $pair_right
+hwire $vdd_y $left_edge $pair_right
 
 # tie the pair's n-well and ring to vdd
 via1 $pair_left $vdd_y
@@ -732,12 +728,11 @@ vwire $plate_x $rz_top $plate_y metal4 1.0
 
 # Supplies
 
-# join the two vss rings, and the two vdd rings by a strap on the left
+# join the two vss rings on the left, and the bias pfets' ring to the vdd track
 vwire $bias_n_left $bias_n_top $mirror_bottom metal1 0.32
-vwire $strap [expr {($bias_p_bottom + $bias_p_top) / 2}] $vdd_y metal1 1.0
-hwire [expr {($bias_p_bottom + $bias_p_top) / 2}] $strap $bias_p_left metal1 0.5
-via1 $strap $vdd_y
-port_label vdd metal1 $strap [expr {$vdd_y - 2.0}]
+via1 $bias_p_right $vdd_y
+vwire $bias_p_right $bias_p_top $vdd_y metal1 0.32
+port_label vdd metal2 [expr {$left_edge + 0.2}] $vdd_y
 port_label vss metal1 $bias_n_left [expr {($bias_n_bottom + $bias_n_top) / 2}]
 
 # Right buses, each from its lowest stop to its highest
@@ -745,13 +740,13 @@ array set stops [list \
     vbp [list $vbp_top $bias_n_track(strip,vbp) $bias_p_track(gate,vbp) $bias_p_track(strip,vbp) $load_gate] \
     nbias [list $bias_n_track(gate,nbias) $bias_n_track(strip,nbias)] \
     enb [list $bias_n_track(gate,enb) $bias_n_track(strip,enb) $bias_p_track(strip,enb)] \
-    en [list $bias_n_track(gate,en) $bias_p_track(gate,en) [expr {$bias_p_bottom - 1.0}]] \
+    en [list $bias_n_track(gate,en) $bias_p_track(gate,en) [expr {$bias_n_bottom - 1.0}]] \
     n1_right [list $mirror_track(B) $stage2_gate $rz_bottom]]
 foreach net [array names stops] {
     set list [lsort -real $stops($net)]
     vwire $bus($net) [lindex $list 0] [lindex $list end]
 }
-port_label en metal3 $bus(en) [expr {$bias_p_bottom - 0.8}]
+port_label en metal3 $bus(en) [expr {$bias_n_bottom - 0.8}]
 
 save $cellname
 gds write core.gds
