@@ -19,6 +19,17 @@ array set size {
     holdmirror {nfet_01v8     1     0.15 1}
 }
 
+# Size reasons
+#   pair        gm/ID 13 at 5 uA, WL of 60 um2 or more for 2 mV sigma
+#   tail        10 uA, same L and density as the load
+#   mirror      VGS of M6, and an offset share below the pair's
+#   stage2      gm/ID 20 at 35 uA, saturated with out at 0.15 V when hot
+#   load        35 uA
+#   switch      wide lvt device, drains the ibias pin quickly at ss_cold
+#   diode       gm/ID 18 keeps the ibias pin low enough for the reference
+#   vbpdiode    5 uA, same L and density as the tail
+#   vbpup, diodedown   long power-down switches, little leakage at ff_hot
+
 # Rz and Cc: W and L (um)
 array set passive {
     rz {1.41 45}
