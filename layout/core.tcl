@@ -1,6 +1,6 @@
 # whelkmux core layout
 
-# Device sizes: model, total W, L and fingers, as in the schematics (um)
+# Device model, total W and L (um) and fingers, as in the schematics
 array set size {
     pair       {pfet_01v8_lvt 25    2.5  4}
     tail       {pfet_01v8     43.5  1    4}
@@ -30,7 +30,7 @@ array set size {
 #   vbpdiode    5 uA, same L and density as the tail
 #   vbpup, diodedown   long power-down switches, little leakage at ff_hot
 
-# Rz and Cc: W and L (um)
+# Rz and Cc, W and L (um)
 array set passive {
     rz {1.41 45}
     cc {22.2 22.2}
@@ -54,7 +54,7 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Wires: horizontal on metal2, vertical on metal3 unless told
+# Wires, horizontal on metal2 and vertical on metal3 by default
 proc hwire {y x1 x2 {layer metal2} {width 0.3}} {
     set half [expr {$width / 2}]
     paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -135,7 +135,7 @@ proc make_cell {model args} {
     }
     set geometry($name,bbox) [list $x1 $y1 $x2 $y2]
 
-    # source and drain strips: metal1 over each diffusion contact
+    # note the metal1 strip over each diffusion contact
     set strips {}
     foreach layer {pdiffc ndiffc} {
         if {[dict exists $rects $layer]} {
@@ -147,7 +147,7 @@ proc make_cell {model args} {
     }
     set geometry($name,strips) [lsort -real -index 0 $strips]
 
-    # gate pads: metal1 over each poly contact, above and below the channel
+    # note the gate pads above and below the channel
     set top {}
     set bottom {}
     if {[dict exists $rects polycont]} {
@@ -225,8 +225,9 @@ proc strip_via {instance index y} {
     return $x
 }
 
-# Tap ring around an inner box: contacts on the straight runs, metal1 all round.
-# Returns the centre lines of the ring's metal1: left, bottom, right, top.
+# Draw a tap ring around an inner box, with contacts on the straight runs and
+# metal1 all round, and return the centre lines of its metal1 (left, bottom,
+# right, top)
 proc ring {kind x1 y1 x2 y2} {
     set t 0.17
     set corner 0.48
@@ -304,8 +305,8 @@ proc port_label {name layer x y} {
 }
 
 
-# Vias from every strip of a multi-finger device onto two tracks:
-# even strips (sources) at y_source, odd strips (drains) at y_drain
+# Drop every strip of a multi-finger device onto two tracks, the even strips
+# (sources) at y_source and the odd ones (drains) at y_drain
 proc finger_tracks {instance y_source y_drain} {
     for {set index 0} {$index < [strip_count $instance]} {incr index} {
         if {$index % 2} {
@@ -323,7 +324,7 @@ proc channel_row {kind x0 y0 devices gate_nets strip_nets rail} {
     global geometry size gap
     set track_pitch 0.7
 
-    # place, diffusions aligned at the bottom
+    # place the devices with their diffusions aligned at the bottom
     set x $x0
     set previous_lvt 0
     foreach device $devices {
@@ -370,7 +371,7 @@ proc channel_row {kind x0 y0 devices gate_nets strip_nets rail} {
     set lines [ring $kind $x1 $y1 $x2 $y2]
     set rail_y [lindex $lines 1]
 
-    # gates up, strips down
+    # run gates up and strips down
     foreach device $devices {
         lassign $device instance key gate source drain
         lassign [gate_bar $instance top] bx1 by1 bx2 by2
@@ -417,7 +418,7 @@ set bias_n [channel_row p 0 $bias_n_y {
 array set bias_n_track [lindex $bias_n 0]
 lassign [lindex $bias_n 1] bias_n_left bias_n_bottom bias_n_right bias_n_top
 
-# Mirror load: one row, ABAB with a dummy at each end, on vss
+# Mirror load in one row, ABAB with a dummy at each end, on vss
 
 lassign [fingers mirror] model mirror_width length count
 set mirror_unit [make_cell $model w $mirror_width l $length nf 1 guard 0 topc 1 botc 0]
@@ -445,7 +446,7 @@ set mirror_ring [ring p [expr {$inner_left}] [expr {$mirror_y + $my1 - $gap}] \
     [expr {$mirror_x2 + $gap}] [expr {$mirror_y + $my2 + $gap}]]
 lassign $mirror_ring mirror_left mirror_bottom mirror_right mirror_top
 
-# Input pair: two rows, ABBA over BAAB, a dummy at each end, on vdd
+# Input pair in two rows, ABBA over BAAB with a dummy at each end, on vdd
 
 lassign [fingers pair] model pair_width length count
 if {$count % 4} {
@@ -456,7 +457,7 @@ lassign $geometry($pair_unit,bbox) ux1 uy1 ux2 uy2
 set pair_pitch [expr {$ux2 - $ux1 + $pitch_gap}]
 set rows {{D A B B A D} {D B A A B D}}
 
-# gate tracks between the rows: inn (A) over inp (B)
+# put the gate tracks between the rows, inn (A) over inp (B)
 set row_y(2) [expr {$mirror_top + $ring_gap + 0.085 + $gap - $uy1}]
 set bottom_pad_y1 [lindex $geometry($pair_unit,bottom) 0 1]
 set top_pad_y2 [lindex $geometry($pair_unit,top) 0 3]
@@ -475,7 +476,7 @@ foreach row {1 2} {
 set pair_x1 [expr {$pair_x0 + $ux1}]
 set pair_x2 [expr {$pair_x0 + 5 * $pair_pitch + $ux2}]
 
-# tail device above the pair, in the same ring
+# place the tail above the pair, in the same ring
 lassign [fingers tail] model tail_width length count
 set tail_cell [make_cell $model w $tail_width l $length nf $count guard 0 topc 1 botc 0]
 lassign $geometry($tail_cell,bbox) tx1 ty1 tx2 ty2
@@ -497,7 +498,7 @@ set bias_p [channel_row n [expr {$pair_right + 2.7 + $gap}] [expr {$pair_bottom 
 array set bias_p_track [lindex $bias_p 0]
 lassign [lindex $bias_p 1] bias_p_left bias_p_bottom bias_p_right bias_p_top
 
-# Buses: mirror and n1 on the left, tail, vbp and the bias nets on the right
+# Buses, mirror and n1 on the left, tail, vbp and the bias nets on the right
 
 set bus(mirror) [expr {$pair_left - 1.2}]
 set bus(n1) [expr {$bus(mirror) - $bus_pitch}]
@@ -517,7 +518,7 @@ foreach row {1 2} {
     set track(A) [expr {$y + $offset}]
     set track(B) [expr {$y - $offset}]
 
-    # tracks over the row: mirror drains (A) above, tail, n1 drains (B) below
+    # run mirror drains (A) above the tail track and n1 drains (B) below it
     hwire $track(A) $bus(mirror) $pair_x2
     via2 $bus(mirror) $track(A)
     hwire $track(B) $bus(n1) $pair_x2
@@ -529,14 +530,14 @@ foreach row {1 2} {
         set instance pair${row}_$column
         set side $side_of($instance)
         if {$side eq "D"} {
-            # dummies: drain, source and gate on vdd through the ring
+            # tie each dummy's drain, source and gate to the ring
             set outer [expr {$row == 1 ? "top" : "bottom"}]
             tie_dummy $instance $outer [expr {$column == 0 ? $pair_left : $pair_right}]
             continue
         }
         finger_tracks $instance $y $track($side)
 
-        # gate: pads toward the middle, then a jog to the side's track
+        # take the gate from the pads toward the middle and jog to its track
         set inner [expr {$row == 1 ? "bottom" : "top"}]
         lassign [gate_bar $instance $inner] gx1 gy1 gx2 gy2
         set shift [expr {min(0.45, ($gx2 - $gx1) / 2 - 0.15)}]
@@ -554,13 +555,14 @@ foreach row {1 2} {
     }
 }
 
-# gate tracks out to the ports on the left
+# run the gate tracks out to the ports on the left
 hwire $gate_track(A) $left_edge $pair_x2
 hwire $gate_track(B) $left_edge $pair_x2
 port_label inn metal2 [expr {$left_edge + 0.2}] $gate_track(A)
 port_label inp metal2 [expr {$left_edge + 0.2}] $gate_track(B)
 
-# tail: sources on vdd across the ring, drains to the tail bus, gate to vbp
+# put the tail's sources on the vdd track, its drains on the tail bus and
+# its gate on vbp
 set vdd_y [expr {$tail_y + $tail_width / 4}]
 set drain_y [expr {$tail_y - $tail_width / 4}]
 finger_tracks tail $vdd_y $drain_y
@@ -602,7 +604,7 @@ for {set column 0} {$column < $mirror_columns} {incr column} {
     finger_tracks $instance $mirror_y $mirror_track($side)
 }
 
-# one gate bar over every active unit, dropped onto the mirror track
+# join the gates of the active units and drop them onto the mirror track
 lassign [lindex [pads mirror_1 top] 0] gx1 gy1
 lassign [lindex [pads mirror_[expr {$mirror_columns - 2}] top] end] - - gx2 gy2
 paint_rect metal1 $gx1 $gy1 $gx2 $gy2
@@ -613,7 +615,7 @@ vwire $xc $mirror_track(A) [expr {($gy1 + $gy2) / 2}] metal2 0.3
 
 # Bias wiring
 
-# mirror and n1 buses from the pair down to the pre-charge switches
+# run the mirror and n1 buses down to the pre-charge switches
 vwire $bus(mirror) $bias_n_track(strip,mirror) [expr {$row_y(1) + $offset}]
 vwire $bus(n1) $bias_n_track(strip,n1) $row_y(1)
 foreach net {mirror n1} {
@@ -621,18 +623,18 @@ foreach net {mirror n1} {
     via2 $bus($net) $bias_n_track(strip,$net)
 }
 
-# ibias out to the left edge
+# bring ibias out to the left edge
 hwire $bias_n_track(strip,ibias) $left_edge [expr {$bias_n_left + 0.5}]
 port_label ibias metal2 [expr {$left_edge + 0.2}] $bias_n_track(strip,ibias)
 
-# bias nets to their buses on the right
+# join the bias nets to their buses on the right
 foreach {kind net} {gate enb gate en gate nbias strip nbias strip enb strip vbp} {
     set y $bias_n_track($kind,$net)
     hwire $y [expr {$bias_n_right - 0.5}] $bus($net)
     via2 $bus($net) $y
 }
 
-# bias pfets to their buses on the right
+# join the bias pfets to their buses on the right
 foreach {kind net} {gate vbp gate en strip vbp strip enb} {
     set y $bias_p_track($kind,$net)
     hwire $y [expr {$bias_p_right - 0.5}] $bus($net)
@@ -683,7 +685,7 @@ lassign [device_in_ring load load n $right_x0 [expr {$pair_bottom - 0.085}]] \
     load_ring load_source load_drain load_gate load_gate_x
 lassign $load_ring load_left load_bottom load_right load_top
 
-# vss from the bias ring, vdd from the pair's ring
+# feed vss from the bias ring and vdd from the vdd track
 hwire $stage2_source [expr {$bias_n_right - 0.5}] $stage2_left
 via1 $bias_n_right $stage2_source
 if {$vdd_y < $load_top + 1.0} {
@@ -693,13 +695,13 @@ hwire $vdd_y $pair_right $load_left
 via1 $load_left $vdd_y
 vwire $load_left $load_top $vdd_y metal1 0.32
 
-# gates: n1 and vbp from their buses
+# feed the gates from the n1 and vbp buses
 hwire $stage2_gate $bus(n1_right) $stage2_gate_x
 via2 $bus(n1_right) $stage2_gate
 hwire $load_gate $bus(vbp) $load_gate_x
 via2 $bus(vbp) $load_gate
 
-# Rz: n1 at the bottom, zero at the top
+# join Rz's bottom head to n1
 set rz_pads [lsort -real -index 1 $geometry($rz_cell,xpolycontact)]
 set rz_bottom [expr {$rz_y + ([lindex $rz_pads 0 1] + [lindex $rz_pads 0 3]) / 2}]
 set rz_top [expr {$rz_y + ([lindex $rz_pads end 1] + [lindex $rz_pads end 3]) / 2}]
@@ -716,8 +718,7 @@ set cc_x [expr {max($load_right, $stage2_left + 2.0) + 2.0 - $cx1}]
 set cc_y [expr {$load_bottom - $cy1}]
 place cc $cc_cell $cc_x $cc_y
 
-# out: stage 2 drains up a metal3 bus onto the bottom plate, load drains
-# straight onto the plate
+# run both drain tracks onto a metal3 bus (out) that joins the bottom plate
 set out_x [expr {$cc_x + $cx1 - 0.25}]
 hwire $load_drain [lindex [strip load 0] 0] $out_x
 via2 $out_x $load_drain
@@ -727,7 +728,7 @@ via2 $out_x $stage2_drain
 vwire $out_x $stage2_drain [expr {$cc_y + $cy1 + 1.0}] metal3 0.6
 port_label out metal3 $out_x [expr {$stage2_top + 1.0}]
 
-# zero: Rz's top head up to metal4 and across onto the top plate
+# take Rz's top head (zero) up to metal4 and across onto the top plate
 set plate [lindex $geometry($cc_cell,mimcapcontact) 0]
 set plate_x [expr {$cc_x + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
 set plate_y [expr {$cc_y + ([lindex $plate 1] + [lindex $plate 3]) / 2}]

@@ -1,4 +1,4 @@
-# Core layout picture
+# Core layout picture from its GDS
 
 import sys
 
