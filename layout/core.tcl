@@ -161,7 +161,7 @@ proc make_cell {model args} {
     set geometry($name,bottom) [lsort -real -index 0 $bottom]
 
     # resistor heads and capacitor plates
-    foreach layer {xpolycontact mimcapcontact via3 metal3} {
+    foreach layer {xpolycontact mimcap mimcapcontact via3 metal3} {
         if {[dict exists $rects $layer]} {
             set geometry($name,$layer) [lsort -real -index 1 [dict get $rects $layer]]
         }
@@ -709,17 +709,24 @@ via1 $rz_x $rz_bottom
 hwire $rz_bottom $bus(n1_right) $rz_x
 via2 $bus(n1_right) $rz_bottom
 
-# Cc beside the load, bottom plate on out
+# Cc over the load, bottom plate on out
 
+# The load's wiring stays on metal1 and metal2 with no via2 under the plate,
+# and the plate's coupling to the load's gate lands on vbp, a bias node.
 lassign $passive(cc) cc_width cc_length
 set cc_cell [make_cell cap_mim_m3_1 w $cc_width l $cc_length]
 lassign $geometry($cc_cell,bbox) cx1 cy1 cx2 cy2
-set cc_x [expr {max($load_right, $stage2_left + 2.0) + 2.0 - $cx1}]
-set cc_y [expr {$load_bottom - $cy1}]
+set cc_x [expr {$load_left - 0.3 - $cx1}]
+set cc_y [expr {$load_bottom - 0.3 - $cy1}]
 place cc $cc_cell $cc_x $cc_y
 
 # run both drain tracks onto a metal3 bus (out) that joins the bottom plate
-set out_x [expr {$cc_x + $cx1 - 0.25}]
+# beyond the right edge of the MIM layer
+set capm_right -1e9
+foreach r $geometry($cc_cell,mimcap) {
+    set capm_right [expr {max($capm_right, [lindex $r 2])}]
+}
+set out_x [expr {$cc_x + $capm_right + 0.5}]
 hwire $load_drain [lindex [strip load 0] 0] $out_x
 via2 $out_x $load_drain
 hwire $stage2_drain [lindex [strip stage2 0] 0] \
