@@ -405,7 +405,7 @@ set ring_gap 2.0
 # Bias nfets and pre-charge switches in one ring on vss, at the bottom
 
 set strip_nets {mirror n1 nbias enb vbp ibias}
-set bias_n_y [expr {0.085 + 1.1 + ([llength $strip_nets] - 1) * 0.7}]
+set bias_n_y [expr {0.085 + 0.4 + [llength $strip_nets] * 0.7}]
 set bias_n [channel_row p 0 $bias_n_y {
     {holdmirror holdmirror enb vss mirror}
     {holdn1 holdn1 enb vss n1}
@@ -490,7 +490,10 @@ lassign $pair_ring pair_left pair_bottom pair_right pair_top
 
 # Bias pfets in one ring on vdd, beside the tail
 
-set bias_p [channel_row n [expr {$pair_right + 2.7 + $gap}] [expr {$pair_bottom + 1.885}] {
+# line the ring's bottom up with the pair's, clear of the tail bus
+set bias_p_x [expr {$pair_right + 2.7 + $gap}]
+set bias_p_y [expr {$pair_bottom + 0.085 + 0.4 + 2 * 0.7}]
+set bias_p [channel_row n $bias_p_x $bias_p_y {
     {vbpdiode vbpdiode vbp vdd vbp}
     {vbpup vbpup en vdd vbp}
     {invp invp en vdd enb}
