@@ -3,14 +3,14 @@
 # Device model, total W and L (um) and fingers, as in the schematics
 array set size {
     pair       {pfet_01v8_lvt 25    2.5  4}
-    tail       {pfet_01v8     43.5  1    4}
+    tail       {pfet_01v8     44    1    4}
     mirror     {nfet_01v8_lvt 30    3    4}
     stage2     {nfet_01v8_lvt 200   1    16}
-    load       {pfet_01v8     109   1    8}
+    load       {pfet_01v8     110   1    8}
     switch     {nfet_01v8_lvt 8     0.5  1}
     diode      {nfet_01v8     11    2    1}
     copy       {nfet_01v8     11    2    1}
-    vbpdiode   {pfet_01v8     21    1    2}
+    vbpdiode   {pfet_01v8     22    1    2}
     vbpup      {pfet_01v8     1     0.5  1}
     diodedown  {nfet_01v8     1     0.5  1}
     invp       {pfet_01v8     1     0.15 1}
@@ -20,11 +20,11 @@ array set size {
 }
 
 # Size reasons
-#   pair        gm/ID 13 at 5 uA, WL of 60 um2 or more for 2 mV sigma
-#   tail        10 uA, same L and density as the load
+#   pair        self-gain 150 at 5 uA, gate area 62.5 um2 for 2 mV sigma
+#   tail        10 uA at gm/ID 15.5, self-gain 300, same density as the load
 #   mirror      VGS of M6, and an offset share below the pair's
-#   stage2      gm/ID 20 at 35 uA, saturated with out at 0.15 V when hot
-#   load        35 uA
+#   stage2      gm/ID 23.4 at 25 uA, self-gain 80, node 1 low for the pair at fs hot
+#   load        25 uA, density of the tail
 #   switch      wide lvt device, drains the ibias pin quickly at ss_cold
 #   diode       gm/ID 18 keeps the ibias pin low enough for the reference
 #   vbpdiode    5 uA, same L and density as the tail
