@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, and the runs at the crossings and with the ADC's sampling network added the rest. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, and the runs at the crossings, with the ADC's sampling network and on the drawn core added the rest. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - ``wake_up`` and ``wake_up_stretch`` rows.
    * - A bench that includes the schematic ``core`` while signoff supplies the extracted one simulates whichever definition ngspice keeps, so five rows could pass on the schematic while claiming the layout.
      - serious
-     - No deck or level includes ``spice/core.spice``. ``core`` is a listed cell, so signoff alone supplies it, as schematic now and as extracted once drawn.
+     - No deck or level includes ``spice/core.spice``. ``core`` is a listed cell, so signoff alone supplies it, as its extraction now that it is drawn.
      - ``tests/test_netlists.py`` fails when a deck or level includes or defines ``core``.
    * - An ADC that holds ``ack`` high through a 1 us conversion acknowledges the next channel as soon as it is ready, before that channel is sampled.
      - serious
@@ -55,3 +55,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - serious
      - Second stage deep in weak inversion (200/1 um), which lowers node 1, with a wider tail and a longer pair. ``make sizing`` prints the window at the fs and sf crossings.
      - ``make crossings`` (``doc/crossings.rst``, 53.3 dB there now against a 60 dB aim, every binding row met) and the window that ``make sizing`` prints.
+   * - Once ``core`` is drawn, every bench simulates its extraction, so a slip planted in ``ota.sch``, ``bias.sch`` or ``precharge.sch`` alone changes nothing that is simulated, and a circuit fault there would be caught, if at all, only by LVS.
+     - minor
+     - The circuit fault is planted in a block that stays schematic: every transmission gate's pass pfet with its gate on ``sel`` instead of ``sel_b``. A slip inside ``core`` would have to be made in the schematic and in the size table of ``layout/core.tcl`` together, so that the extraction carries it.
+     - ``tests/faults/tgate_pfet_gate_on_sel.patch``, caught by the ``input_leakage`` row at ff_hot (1632 nA against 100 nA) in ``signoff run signoff/whelkmux.toml``; the layout fault ``tests/faults/pair_well_on_source.patch`` is caught by LVS in ``signoff run signoff/core.toml``.

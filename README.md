@@ -15,22 +15,29 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, simulated in ngspice 45 by `signoff run signoff/whelkmux.toml` on 2026-12-25. The core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification holds on the extracted core stay open under `core_layout` in `signoff/pending`. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
+The figures below come from two whole runs of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25. The extracted column is the run at commit 8ce2500 as committed: `core` (ota, bias and pre-charge) is simulated from Magic's capacitance-only extraction of `layout/core.tcl`, and `prot`, `tgate` and the kit's logic cells from their schematics, with their estimated wire loads. The schematic column is the run on a scratch copy of commit 19ae1e7, whose circuit is the same, with the core's `layout` key deleted from `signoff/whelkmux.toml`, so that `core` is simulated from its schematics with their estimated wire loads. Each cell gives the schematic figure, then the extracted one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | View |
-|---|---|---|---|---|---|---|
-| Wake-up from `en`, 0.6 V in, to 1 mV | at most 1.5 us (stretch 0.5 us) | 0.075 us | 0.159 us | 0.114 us | 0.070 us | schematic |
-| Channel change 0.15 to 0.6 V through 10 kOhm, to 1 mV | at most 1 us | 0.126 us | 0.160 us | 0.145 us | 0.130 us | schematic |
-| Phase margin, 2 pF, vin 0.15 / 0.6 V | at least 55 deg | 78.0 / 77.5 | 81.1 / 80.7 | 77.6 / 76.5 | 74.4 / 72.5 | schematic |
-| Unity-gain frequency, vin 0.15 / 0.6 V | | 10.7 / 10.5 MHz | 9.9 / 9.3 MHz | 6.9 / 7.1 MHz | 10.7 / 11.5 MHz | schematic |
-| Offset, \|mean\| + 3 sigma of 30 samples, vin 0.15 / 0.6 V | at most 12 mV | 8.8 / 8.8 mV | | | | schematic |
-| Active supply current, vdd and `ibias` | at most 150 uA | 55.2 uA | | | | schematic |
-| Power-down supply current, vdd and `ibias` | at most 2 uA | | | | 0.0031 uA | schematic |
-| Leakage into an off input at 0.6 V | at most 100 nA | | | | 0.22 nA | schematic |
-| Scan of eight channels, worst error at `ready` | at most 12 mV | 0.084 mV | 0.24 mV | 0.12 mV | 0.58 mV | schematic |
-| Open-loop DC gain (stretch), vin 0.15 V | at least 80 dB | 62.4 dB | | | | schematic, missed |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Wake-up from `en`, 0.6 V in, to 1 mV | at most 1.5 us (stretch 0.5 us) | 0.159 / 0.161 us | 0.297 / 0.304 us | 0.184 / 0.183 us | 0.094 / 0.118 us |
+| Channel change 0.15 to 0.6 V through 10 kOhm, to 1 mV | at most 1 us | 0.208 / 0.215 us | 0.240 / 0.249 us | 0.225 / 0.232 us | 0.185 / 0.195 us |
+| Phase margin, 2 pF, vin 0.15 V | at least 55 deg | 66.9 / 66.5 | 69.3 / 68.6 | 68.0 / 67.4 | 62.5 / 62.4 |
+| Phase margin, 2 pF, vin 0.6 V | at least 55 deg | 66.3 / 65.9 | 69.7 / 69.1 | 66.5 / 65.9 | 59.8 / 59.8 |
+| Unity-gain frequency, vin 0.15 V | | 9.09 / 8.58 MHz | 8.93 / 8.44 MHz | 5.84 / 5.54 MHz | 8.66 / 8.17 MHz |
+| Offset, \|mean\| + 3 sigma of 30 samples, vin 0.15 V | at most 12 mV | 7.58 / 6.95 mV | 7.63 / 6.68 mV | 7.42 / 7.17 mV | 7.44 / 7.48 mV |
+| Offset, \|mean\| + 3 sigma of 30 samples, vin 0.6 V | at most 12 mV | 7.63 / 7.12 mV | 7.67 / 6.89 mV | 7.47 / 7.22 mV | 7.39 / 7.40 mV |
+| Active supply current, vdd and `ibias` | at most 150 uA | 44.9 / 44.9 uA | | | |
+| Power-down supply current, vdd and `ibias` | at most 2 uA | | | | 0.0031 / 0.0032 uA |
+| Leakage into an off input at 0.6 V | at most 100 nA | | | | 0.22 / 0.22 nA |
+| Scan of eight channels, worst error at `ready` | at most 12 mV | 0.433 / 0.433 mV | 0.287 / 0.287 mV | 0.561 / 0.561 mV | 0.840 / 0.841 mV |
+| Scan of eight channels, error of each held sample | at most 12 mV | 2.30 / 2.24 mV | 1.55 / 1.52 mV | 1.96 / 1.94 mV | 3.49 / 3.43 mV |
+| Open-loop DC gain (stretch), vin 0.15 V | at least 80 dB | 67.9 / 67.9 dB | 69.1 / 69.1 dB | 65.3 / 65.3 dB | 63.2 / 63.2 dB |
 
-The DC gain reaches 73.3 dB with 0.6 V in. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change. The channel model, the logic bench, the reset test, the sequencer's flow, the core layout and the planted faults are not built yet, and `signoff/pending` lists each of them. `signoff run` therefore ends with SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+The specification holds the offset at tt and the project's `offset_corners` row at the other three corners. The DC gain is a stretch row, gating nothing, and is missed; it reaches 73.5 dB with 0.6 V in at tt. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change.
+
+The drawn core, from `signoff run signoff/core.toml` on the same commit: 4940 um2 (`core.area_um2`), 462 fF of extracted wiring capacitance (`core.wiring_fF`), no DRC violation, an LVS match of 19 devices and 7 ports against the leaves' schematics without their wire loads, and a phase margin of 62.3 to 68.8 deg at tt, ss_hot and ff_hot with 0.15 and 0.6 V in (at least 55 deg). `doc/layout.png` is drawn from the built GDS by `make layout-png` (`layout/png.py`).
+
+`doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold; both were made on the schematic, and each names its run. The channel model, the logic bench, the reset test and the sequencer's flow are not built yet, and `signoff/pending` lists each of them. `signoff run signoff/whelkmux.toml` therefore ends with SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -75,7 +82,7 @@ The buffer recovers from the kick to within 1 mV in at most 226 ns (ss_cold), an
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator, Yosys, GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator, Yosys, Magic 8.3 (which draws and extracts the core), netgen (which `signoff` runs for LVS), GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. KLayout's Python module, in the interpreter that `$PYTHON_EXE` names, draws the layout picture. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
 
 To build everything and run the main job, the whole channel scanning eight inputs twice under the co-simulated sequencer at typical:
 
@@ -85,7 +92,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner, and at ff, 125 C and 1.62 V.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`.
 
 ## Contents
 
@@ -96,8 +103,10 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `bench/` | ngspice decks, one for each transistor row, their fixtures and `measure.py` |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | sizing note, design review table and design failures |
+| `layout/core.tcl` | the core drawn in Magic from one size table; `layout/png.py` draws its picture |
+| `crossings/` | the crossings' and the 200-sample configurations, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
+| `signoff/` | the locked limits, the channel's and the core's configurations and the pending list |
+| `doc/` | sizing note, crossings and mismatch tables, design review table, design failures and the layout picture |
 | `tests/` | the project's own tests and their cases |
 
-Decks never include `spice/core.spice`. `core` is a listed cell, so signoff supplies it as the schematic now and as the extracted layout once it is drawn.
+Decks never include `spice/core.spice`. `core` is a listed cell with a layout, so signoff supplies its extraction to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy: the pair's n-well on its common source, caught by LVS in `signoff/core.toml`, and the transmission gates' pfet gate on `sel`, caught by the leakage row in `signoff/whelkmux.toml`.
