@@ -87,4 +87,4 @@ No attempt gained 2 dB. With ``out`` at 0.15 V the second stage works at the edg
 vdd through the pair's guard ring
 ---------------------------------
 
-The first drawing of the core fed ``vdd`` to the sources of the tail and of the load through the input pair's n-well guard ring: the left strap reached the ring, and the tail's and the load's source tracks were tapped off it. The ring then carried the 35 uA of the tail and the load through its tap diffusion, and a pair well tied anywhere but ``vdd`` would have moved the tail's and the load's supply with it, so a fault in the pair's well tie could not be told from a broken supply. ``vdd`` now runs on its own metal2 track from the strap past the ring to the tail and the load, and the ring is tapped onto that track at its two ends. The planted pair-well fault removes those two taps alone, and LVS reports the pair's and the tail's bodies off ``vdd``.
+The first drawing of the core fed ``vdd`` to the sources of the tail and of the load through the input pair's n-well guard ring: the left strap reached the ring, and the tail's and the load's source tracks were tapped off it. The ring then carried the 35 uA of the tail and the load through its tap diffusion, and a pair well tied anywhere but ``vdd`` would have moved the tail's and the load's supply with it, so a fault in the pair's well tie could not be told from a broken supply. ``vdd`` now runs on its own metal2 track from the strap past the ring to the tail and the load, and the ring is tapped onto that track at its two ends. The planted pair-well fault replaces those two taps by one onto the common source, and LVS reports the pair's and the tail's bodies off ``vdd``.
