@@ -153,6 +153,6 @@ The bottom bound is narrowest at fs, 125 C, 1.62 V (34 mV), where the kit's fs c
 Checks on the schematic
 -----------------------
 
-The sized core is run in the project's benches with the whole channel around it. The README gives every row at the four corners, ``doc/crossings.rst`` every bench figure at the crossings, and ``doc/mismatch.rst`` the offset over 200 samples.
+The sized core is run in the project's benches with the whole channel around it. The README gives every row at the four corners on the schematic and on the extracted core, ``doc/crossings.rst`` every bench figure at the crossings, and ``doc/mismatch.rst`` the offset over 200 samples.
 
 The open-loop gain with 0.15 V in is 67.9 dB at tt and 53.3 dB at fs, 125 C, 1.62 V, short of the 80 dB stretch goal and of the 60 dB aim at the crossings. With ``out`` at 0.15 V, M6 sits near 4 UT of drain voltage, so its output conductance sets the gain there. A longer M6, a longer mirror or a longer load each added less than 2 dB at tt (``doc/failures.rst``), and a cascode has no room below 0.15 V.
