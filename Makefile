@@ -99,3 +99,18 @@ crossings: netlists cosim
 mismatch: netlists cosim
 	signoff run crossings/mismatch.toml
 	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst
+
+# datasheet plots, outside CI
+# matplotlib comes from the registry into an environment of its own, since the image's Python has none.
+PLOT_PYTHON := build/plots/venv/bin/python
+
+.PHONY: plots
+plots: all
+	mkdir -p build/plots
+	test -x $(PLOT_PYTHON) || { $(PYTHON) -m venv build/plots/venv && build/plots/venv/bin/pip install -q matplotlib; }
+	( git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with changes" ) \
+		| paste -sd' ' > build/plots/commit.txt
+	signoff run signoff/whelkmux.toml
+	$(MAKE) mismatch
+	$(PLOT_PYTHON) doc/plots/plots.py
+# end of datasheet plots
