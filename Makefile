@@ -48,6 +48,11 @@ build/cosim/whelkmux_seq_cosim.so: $(COSIM_RTL)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module whelkmux_seq_cosim $(COSIM_RTL:%=../../%)
 	mv build/cosim/.so $@
+
+# sequencer logic bench and reset test
+.PHONY: logic
+logic:
+	bash bench/logic/run.sh build/logic
 # end of sequencer
 
 test: all
