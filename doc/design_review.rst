@@ -30,7 +30,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
    * - A count of 0 gives ``ready`` one cycle after ``en``, a missing ``ack`` leaves the buffer on, and a restart with ``sel7`` high moves to ``sel0`` with no break.
      - minor
      - A count of 0 means 256, ``ack`` missing for 256 cycles ends the scan, ``start`` is ignored while ``busy``, and ``sel`` is low whenever ``en`` is low.
-     - The logic bench, which is not built yet and stands in ``signoff/pending``. The ``scan`` rows cover the normal sequence only.
+     - ``logic_bench`` row: the zero_counts, ack_timeout, start_while_busy and sel_low_while_idle cases of ``bench/logic/whelkmux_seq_tb.sv``, and its monitor of the break between channels. The ``scan`` rows cover the normal sequence in transistors.
    * - The wake-up shares summed to 550 ns against the 0.5 us stretch goal.
      - minor
      - The bias share is 150 ns.
@@ -42,7 +42,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
    * - An ADC that holds ``ack`` high through a 1 us conversion acknowledges the next channel as soon as it is ready, before that channel is sampled.
      - serious
      - ``ack`` is synchronous to ``clk`` and means that the sample was taken. It is accepted only after it has been seen low while the current ``ready`` is high.
-     - The logic bench with a long ``ack``, which is not built yet and stands in ``signoff/pending``. The ``scan`` bench holds ``ack`` for a 30-cycle conversion, and its ``sample_error`` row checks every held sample.
+     - ``logic_bench`` row, its ack_held_long case (``ack`` high for 30 cycles against ``settle_cycles`` of 10). The ``scan`` bench holds ``ack`` for a 30-cycle conversion, and its ``sample_error`` row checks every held sample.
    * - The ADC empties its 2 pF during each conversion, so its switch closes onto ``out`` with the capacitor at 0 V and ``out`` dips by up to 0.52 V. A sample taken before the buffer recovers is wrong, however well the channel had settled at ``ready``.
      - serious
      - The ADC tracks for at least 5 cycles (250 ns) after it closes its switch before it samples. The buffer recovers to 1 mV in 226 ns at ss_cold. The scan bench drives the real switch, capacitor and reset switch, and tracks for 8 cycles.

@@ -56,7 +56,7 @@ With equal bridge delays, an input that crossed together with ``clk`` was sample
 Unknown outputs after reset in Icarus
 -------------------------------------
 
-With ``rst_n`` set to 0 in its declaration, Icarus sees no falling edge, so the outputs stayed unknown until the first clock. The reset test that is still to be written must drive ``rst_n`` from unknown to 0, or run the clock during reset.
+With ``rst_n`` set to 0 in its declaration, Icarus sees no falling edge, so the outputs stayed unknown until the first clock. The reset test (``bench/logic/reset_test.sv``) therefore drives ``rst_n`` from unknown to 0 before the first clock edge, and also runs the clock during reset.
 
 Input pair out of saturation at fs, 125 C
 -----------------------------------------
@@ -88,3 +88,18 @@ vdd through the pair's guard ring
 ---------------------------------
 
 The first drawing of the core fed ``vdd`` to the sources of the tail and of the load through the input pair's n-well guard ring: the left strap reached the ring, and the tail's and the load's source tracks were tapped off it. The ring then carried the 35 uA of the tail and the load through its tap diffusion, and a pair well tied anywhere but ``vdd`` would have moved the tail's and the load's supply with it, so a fault in the pair's well tie could not be told from a broken supply. ``vdd`` now runs on its own metal2 track from the strap past the ring to the tail and the load, and the ring is tapped onto that track at its two ends. The planted pair-well fault replaces those two taps by one onto the common source, and LVS reports the pair's and the tail's bodies off ``vdd``.
+
+Nonblocking drives in a Verilator bench
+---------------------------------------
+
+Verilator runs a nonblocking assignment in an ``initial`` block as a blocking one (its INITIALDLY warning). A ``start`` driven on the clock edge then raced the sequencer's own flops. The logic bench drives every input 5 ns after the edge.
+
+Bench cases reading the monitor early
+-------------------------------------
+
+The logic bench's case code and its monitor woke on the same falling clock edge, and the case code read the monitor's records before they were updated, so an 8-channel scan counted 7 acks. The cases now wait on an event that the monitor raises after each sample.
+
+A figure in a crashed bench's log
+---------------------------------
+
+When the logic bench crashed, its runner quoted the tail of the log, which could contain ``failures = 0``, and that line would have been read as the bench's figure. The runner drops figure lines from any log that it quotes, and prints its two figures only after both programs have ended cleanly.
