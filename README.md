@@ -82,7 +82,7 @@ The buffer recovers from the kick to within 1 mV in at most 226 ns (ss_cold), an
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator, Yosys, Magic 8.3 (which draws and extracts the core), netgen (which `signoff` runs for LVS), GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. KLayout's Python module, in the interpreter that `$PYTHON_EXE` names, draws the layout picture. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator 5, Icarus Verilog (12 or 13), Yosys, Magic 8.3 (which draws and extracts the core), netgen (which `signoff` runs for LVS), GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. KLayout's Python module, in the interpreter that `$PYTHON_EXE` names, draws the layout picture. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
 
 To build everything and run the main job, the whole channel scanning eight inputs twice under the co-simulated sequencer at typical:
 
@@ -92,7 +92,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`. `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off.
 
 ## Contents
 
@@ -102,6 +102,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `spice/` | hand-written levels above the leaves: `mux8`, `core`, `whelkmux` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `bench/` | ngspice decks, one for each transistor row, their fixtures and `measure.py` |
+| `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
 | `layout/core.tcl` | the core drawn in Magic from one size table; `layout/png.py` draws its picture |
 | `crossings/` | the crossings' and the 200-sample configurations, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
@@ -109,4 +110,4 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `doc/` | sizing note, crossings and mismatch tables, design review table, design failures and the layout picture |
 | `tests/` | the project's own tests and their cases |
 
-Decks never include `spice/core.spice`. `core` is a listed cell with a layout, so signoff supplies its extraction to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy: the pair's n-well on its common source, caught by LVS in `signoff/core.toml`, and the transmission gates' pfet gate on `sel`, caught by the leakage row in `signoff/whelkmux.toml`.
+Decks never include `spice/core.spice`. `core` is a listed cell with a layout, so signoff supplies its extraction to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy: the pair's n-well on its common source, caught by LVS in `signoff/core.toml`, the transmission gates' pfet gate on `sel`, caught by the leakage row in `signoff/whelkmux.toml`, and the sequencer's break cycle dropped, caught by the logic bench.
