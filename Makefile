@@ -99,3 +99,9 @@ crossings: netlists cosim
 mismatch: netlists cosim
 	signoff run crossings/mismatch.toml
 	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst
+
+# sequencer flow, outside all
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+# end of sequencer flow
