@@ -103,7 +103,7 @@ def figures(setup, hold, drc, antenna_nets, cells, die):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the stock ORFS flow on whelkmux_seq and time the routed design.")
-    parser.add_argument("--work", default="build/flow", help="work folder, emptied first (default build/flow)")
+    parser.add_argument("--work", default="build/flow", help="work folder under build/, emptied first (default build/flow)")
     args = parser.parse_args()
 
     # Check the tools and the kit
@@ -120,6 +120,8 @@ def main():
 
     # Empty the work folder, so that no result of an older run is read
     work = (ROOT / args.work).resolve()
+    if not work.is_relative_to(ROOT / "build") or work == ROOT / "build":
+        raise FlowError(f"the work folder must lie inside {ROOT / 'build'}, since it is emptied")
     shutil.rmtree(work, ignore_errors=True)
     (work / "sta").mkdir(parents=True)
     make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
