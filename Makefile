@@ -105,6 +105,12 @@ mismatch: netlists cosim
 	signoff run crossings/mismatch.toml
 	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst
 
+# sequencer flow, outside all
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+# end of sequencer flow
+
 # datasheet plots, outside CI
 # matplotlib comes from the registry into an environment of its own, since the image's Python has none.
 PLOT_PYTHON := build/plots/venv/bin/python
