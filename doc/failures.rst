@@ -103,3 +103,8 @@ A figure in a crashed bench's log
 ---------------------------------
 
 When the logic bench crashed, its runner quoted the tail of the log, which could contain ``failures = 0``, and that line would have been read as the bench's figure. The runner drops figure lines from any log that it quotes, and prints its two figures only after both programs have ended cleanly.
+
+Clock period hidden from synthesis
+----------------------------------
+
+The stock flow reads the clock period for synthesis out of the SDC with a text match that knows only ``set clk_period N`` or a literal ``-period N``. An SDC that wrote ``-period $period`` passed the text ``$period`` on, and synthesis ran with no clock target. The SDC in ``flow/`` names its variable ``clk_period``.

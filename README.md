@@ -82,7 +82,7 @@ The buffer recovers from the kick to within 1 mV in at most 226 ns (ss_cold), an
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator 5, Icarus Verilog (12 or 13), Yosys, Magic 8.3 (which draws and extracts the core), netgen (which `signoff` runs for LVS), GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. KLayout's Python module, in the interpreter that `$PYTHON_EXE` names, draws the layout picture. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 (with XSPICE and `vlnggen`), Verilator 5, Icarus Verilog (12 or 13), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), Magic 8.3 (which draws and extracts the core), netgen (which `signoff` runs for LVS), GNU make, Python 3.11 and the `signoff` command, which judges every row of the specification. KLayout, which the flow calls to write its GDS, and its Python module in the interpreter that `$PYTHON_EXE` names, which draws the layout picture. `.ci/run` installs the Debian packages that it can and checks that the rest are present.
 
 To build everything and run the main job, the whole channel scanning eight inputs twice under the co-simulated sequencer at typical:
 
@@ -92,7 +92,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`. `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`. `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
@@ -101,6 +101,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `blocks/CELL/CELL.sch` | leaf schematics: `prot`, `tgate`, `ota`, `bias`, `precharge` |
 | `spice/` | hand-written levels above the leaves: `mux8`, `core`, `whelkmux` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, its driver and its timing script |
 | `bench/` | ngspice decks, one for each transistor row, their fixtures and `measure.py` |
 | `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
