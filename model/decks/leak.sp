@@ -1,0 +1,49 @@
+leak: leakage of the off channels into channel 0, through its source impedance
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/mux8.spice
+.include $ROOT/spice/whelkmux.spice
+
+.param selected=0.15
+.param others=0.6
+
+* supplies
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vsupref 0 {vdd}
+
+* bias reference
+xref ibias vsupref 0 ibias_ref
+
+* channel 0 at one end of the range, the off channels at the other
+xs0 in0 0 sensor level={selected}
+xs1 in1 0 sensor level={others}
+xs2 in2 0 sensor level={others}
+xs3 in3 0 sensor level={others}
+xs4 in4 0 sensor level={others}
+xs5 in5 0 sensor level={others}
+xs6 in6 0 sensor level={others}
+xs7 in7 0 sensor level={others}
+
+* controls: on, channel 0
+vhigh highc 0 {vdd}
+vlow lowc 0 0
+xden highc en vdrv 0 ctl_drive
+xds0 highc sel0 vdrv 0 ctl_drive
+xds1 lowc sel1 vdrv 0 ctl_drive
+xds2 lowc sel2 vdrv 0 ctl_drive
+xds3 lowc sel3 vdrv 0 ctl_drive
+xds4 lowc sel4 vdrv 0 ctl_drive
+xds5 lowc sel5 vdrv 0 ctl_drive
+xds6 lowc sel6 vdrv 0 ctl_drive
+xds7 lowc sel7 vdrv 0 ctl_drive
+
+xdut in0 in1 in2 in3 in4 in5 in6 in7 out ibias en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 whelkmux
+xload out 0 adc_load
+
+.control
+op
+let error_uv = (v(in0) - v(xs0.source)) * 1e6
+echo "leak_error_uv = $&error_uv"
+.endc
+.end

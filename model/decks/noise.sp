@@ -1,0 +1,54 @@
+noise: whole channel output noise, channel 0 at vin
+
+.include $ROOT/bench/fixtures.spice
+.include $ROOT/spice/mux8.spice
+.include $ROOT/spice/whelkmux.spice
+
+.param vin=0.15
+
+* KLU returns no noise analysis, so the default sparse solver is used here
+.options sparse
+
+* supplies
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vref vsupref 0 {vdd}
+
+* bias reference
+xref ibias vsupref 0 ibias_ref
+
+* channel 0 at vin behind its source impedance, the others at fixed levels
+vsource source 0 dc {vin} ac 1
+rsource source in0 10k
+xs1 in1 0 sensor level=0.15
+xs2 in2 0 sensor level=0.3
+xs3 in3 0 sensor level=0.45
+xs4 in4 0 sensor level=0.2
+xs5 in5 0 sensor level=0.35
+xs6 in6 0 sensor level=0.5
+xs7 in7 0 sensor level=0.25
+
+* controls: on, channel 0
+vhigh highc 0 {vdd}
+vlow lowc 0 0
+xden highc en vdrv 0 ctl_drive
+xds0 highc sel0 vdrv 0 ctl_drive
+xds1 lowc sel1 vdrv 0 ctl_drive
+xds2 lowc sel2 vdrv 0 ctl_drive
+xds3 lowc sel3 vdrv 0 ctl_drive
+xds4 lowc sel4 vdrv 0 ctl_drive
+xds5 lowc sel5 vdrv 0 ctl_drive
+xds6 lowc sel6 vdrv 0 ctl_drive
+xds7 lowc sel7 vdrv 0 ctl_drive
+
+xdut in0 in1 in2 in3 in4 in5 in6 in7 out ibias en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 whelkmux
+xload out 0 adc_load
+
+.control
+noise v(out) vsource dec 20 10 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+.endc
+.end
