@@ -2,32 +2,34 @@
 
 # Device model, total W and L (um) and fingers, as in the schematics
 array set size {
-    pair       {pfet_01v8_lvt 25    2.5  4}
-    tail       {pfet_01v8     44    1    4}
-    mirror     {nfet_01v8_lvt 30    3    4}
-    stage2     {nfet_01v8_lvt 200   1    16}
-    load       {pfet_01v8     110   1    8}
-    switch     {nfet_01v8_lvt 8     0.5  1}
-    diode      {nfet_01v8     11    2    1}
-    copy       {nfet_01v8     11    2    1}
-    vbpdiode   {pfet_01v8     22    1    2}
-    vbpup      {pfet_01v8     1     0.5  1}
-    diodedown  {nfet_01v8     1     0.5  1}
-    invp       {pfet_01v8     1     0.15 1}
-    invn       {nfet_01v8     0.5   0.15 1}
-    holdn1     {nfet_01v8     1     0.15 1}
-    holdmirror {nfet_01v8     1     0.15 1}
+    pair          {pfet_01v8_lvt 25    2.5  4}
+    tail          {pfet_01v8     44    1    4}
+    mirror_diode  {nfet_01v8_lvt 30    3    4}
+    mirror_output {nfet_01v8_lvt 30    3    4}
+    stage2        {nfet_01v8_lvt 200   1    16}
+    load          {pfet_01v8     110   1    8}
+    switch        {nfet_01v8_lvt 8     0.5  1}
+    diode         {nfet_01v8     11    2    1}
+    copy          {nfet_01v8     11    2    1}
+    vbpdiode      {pfet_01v8     22    1    2}
+    vbpup         {pfet_01v8     1     0.5  1}
+    diodedown     {nfet_01v8     1     0.5  1}
+    invp          {pfet_01v8     1     0.15 1}
+    invn          {nfet_01v8     0.5   0.15 1}
+    holdn1        {nfet_01v8     1     0.15 1}
+    holdmirror    {nfet_01v8     1     0.15 1}
 }
 
 # Size reasons
-#   pair        self-gain 150 at 5 uA, gate area 62.5 um2 for 2 mV sigma
-#   tail        10 uA at gm/ID 15.5, self-gain 300, same density as the load
-#   mirror      VGS of M6, and an offset share below the pair's
-#   stage2      gm/ID 23.4 at 25 uA, self-gain 80, node 1 low for the pair at fs hot
-#   load        25 uA, density of the tail
-#   switch      wide lvt device, drains the ibias pin quickly at ss_cold
-#   diode       gm/ID 18 keeps the ibias pin low enough for the reference
-#   vbpdiode    5 uA, same L and density as the tail
+#   pair          self-gain 150 at 5 uA, gate area 62.5 um2 for 2 mV sigma
+#   tail          10 uA at gm/ID 15.5, self-gain 300, same density as the load
+#   mirror_diode  VGS of M6, and an offset share below the pair's
+#   mirror_output the diode's size, so that the mirror copies 1:1
+#   stage2        gm/ID 23.4 at 25 uA, self-gain 80, node 1 low for the pair at fs hot
+#   load          25 uA, density of the tail
+#   switch        wide lvt device, drains the ibias pin quickly at ss_cold
+#   diode         gm/ID 18 keeps the ibias pin low enough for the reference
+#   vbpdiode      5 uA, same L and density as the tail
 #   vbpup, diodedown   long power-down switches, little leakage at ff_hot
 
 # Rz and Cc, W and L (um)
@@ -420,9 +422,32 @@ lassign [lindex $bias_n 1] bias_n_left bias_n_bottom bias_n_right bias_n_top
 
 # Mirror load in one row, ABAB with a dummy at each end, on vss
 
-lassign [fingers mirror] model mirror_width length count
-set mirror_unit [make_cell $model w $mirror_width l $length nf 1 guard 0 topc 1 botc 0]
-lassign $geometry($mirror_unit,bbox) mx1 my1 mx2 my2
+# A is the diode side (M3) and B the output side (M4), each with its own unit cell
+lassign [fingers mirror_diode] model mirror_width(A) length count
+lassign [fingers mirror_output] model_b mirror_width(B) length_b count_b
+if {$model_b ne $model || $length_b != $length || $count_b != $count} {
+    error "the mirror's sides differ in model, length or units, which one row can't hold"
+}
+foreach side {A B} {
+    set mirror_cell($side) [make_cell $model w $mirror_width($side) l $length nf 1 guard 0 topc 1 botc 0]
+}
+set mirror_cell(D) $mirror_cell(A)
+
+# Put every unit's top gate pads level, so one bar joins the gates even when the sides'
+# widths differ, and bound the row by the lowest and highest unit.
+set pad_top(A) [lindex $geometry($mirror_cell(A),top) 0 3]
+set my1 1e9
+set my2 -1e9
+set mx1 1e9
+set mx2 -1e9
+foreach side {A B D} {
+    set lift($side) [expr {$pad_top(A) - [lindex $geometry($mirror_cell($side),top) 0 3]}]
+    lassign $geometry($mirror_cell($side),bbox) x1 y1 x2 y2
+    set my1 [expr {min($my1, $lift($side) + $y1)}]
+    set my2 [expr {max($my2, $lift($side) + $y2)}]
+    set mx1 [expr {min($mx1, $x1)}]
+    set mx2 [expr {max($mx2, $x2)}]
+}
 set mirror_pitch [expr {$mx2 - $mx1 + $pitch_gap}]
 set mirror_row D
 for {set index 0} {$index < $count} {incr index} {
@@ -436,7 +461,8 @@ set mirror_x0 [expr {$inner_left + $gap - $mx1}]
 set column 0
 foreach side $mirror_row {
     set instance mirror_$column
-    place $instance $mirror_unit [expr {$mirror_x0 + $column * $mirror_pitch}] $mirror_y
+    place $instance $mirror_cell($side) [expr {$mirror_x0 + $column * $mirror_pitch}] \
+        [expr {$mirror_y + $lift($side)}]
     set side_of($instance) $side
     incr column
 }
@@ -586,8 +612,13 @@ via2 $bus(vbp) $vbp_top
 
 # Mirror wiring
 
-set mirror_track(A) [expr {$mirror_y + $mirror_width / 4}]
-set mirror_track(B) [expr {$mirror_y - $mirror_width / 4}]
+# sources on the A units' centre line, drains a quarter width from each side's own centre
+set mirror_track(A) [expr {$mirror_y + $mirror_width(A) / 4}]
+set mirror_track(B) [expr {$mirror_y + $lift(B) - $mirror_width(B) / 4}]
+set b_bottom [expr {$mirror_y + $lift(B) - $mirror_width(B) / 2}]
+if {$mirror_track(B) > $mirror_y - 0.5 || $b_bottom > $mirror_y - 0.3} {
+    error "the output side, $mirror_width(B) um a unit, is too narrow for the vss track on the diode side's centre"
+}
 hwire $mirror_track(A) $bus(mirror) $mirror_x2
 via2 $bus(mirror) $mirror_track(A)
 hwire $mirror_track(B) $bus(n1) $bus(n1_right)
