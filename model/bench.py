@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import sys
 import time
 
@@ -40,7 +41,7 @@ def main():
     runner = Runner(folder, header, cells)
     print(f"model: corner {corner}, {temperature:g} C, core from {cells}")
 
-    # block simulations
+    # run the block simulations
     measured_offset = blocks.offset_errors(runner)
     loops = blocks.loop_gains(runner)
     random_sigma, areas = blocks.mismatch_sigma(runner, cells, netlist.matching_constants(kit))
@@ -52,7 +53,7 @@ def main():
     noises = [blocks.noise(runner, level) for level in blocks.LEVELS]
     noise, band = max(noises)
 
-    # parameters
+    # gather the model's parameters
     gains = [loop["gain"] for loop in loops]
     parameters = {
         "levels": blocks.LEVELS,
@@ -63,7 +64,6 @@ def main():
         "leakage": leakage,
         "ktc": channel.ktc_rms(temperature, SAMPLING_CAPACITOR),
         "noise": noise,
-        "powerdown": powerdown,
         "bias_start": start["bias_start"],
         "start_level": start["start_level"],
         "slew_rise": steps["slew_rise"],
@@ -87,7 +87,7 @@ def main():
                                             for (rms, _), level in zip(noises, blocks.LEVELS)))
     print(f"note:   res_high_po noise {resistor_density * 1e9:.2f} nV/sqrt(Hz), 4kTR {resistor_expected * 1e9:.2f}")
 
-    # wake-up, model against transistors
+    # compare the wake-up with the transistors'
     model_wakeup = channel.wakeup_time(start["start_level"], start["final"], start["bias_start"], steps["tau"],
                                        steps["slew_rise"], steps["slew_fall"], blocks.BAND)
     transistor_wakeup, _ = blocks.transistor_wakeup(runner)
@@ -101,28 +101,31 @@ def main():
     print(f"transistor_wakeup_us = {transistor_wakeup * 1e6:.4g}")
     print(f"wakeup_error_pct = {abs(model_wakeup - transistor_wakeup) / transistor_wakeup * 100:.3g}")
 
-    # long scan and error budget
+    # run the long scan and print the budget
     rows, worst, rms, events = scan.budget(parameters, SCANS, SEED)
     samples = SCANS * scan.CHANNELS
     print(f"note: error budget at {corner}, {SCANS} scans of {scan.CHANNELS} channels ({samples} samples), "
           f"seed {SEED}, 20 MHz, wake_cycles 30, settle_cycles 20")
+    print("note:   samples at cycles " + ", ".join(str(event["sample"]) for event in events) + " after en")
     print(f"note:   {'term':<22} {'worst mV':>10} {'rms mV':>10}")
     for name in ROW_ORDER:
-        print(f"note:   {name:<22} {rows[name][0] * 1e3:>10.4f} {rows[name][1] * 1e3:>10.4f}")
-    print(f"note:   {'sum':<22} {worst * 1e3:>10.4f} {rms * 1e3:>10.4f}")
+        print(f"note:   {name:<22} {rows[name][0] * 1e3:>10.4g} {rows[name][1] * 1e3:>10.4g}")
+    print(f"note:   {'sum':<22} {worst * 1e3:>10.4g} {rms * 1e3:>10.4g}")
     print(f"note:   noise integrated from {band[0]:g} Hz to {band[1]:g} Hz of .noise, an estimate, since "
           f"ngspice's devices are silent in transient")
     print(f"budget_mv = {worst * 1e3:.4g}")
     print(f"noise_uv = {noise * 1e6:.4g}")
 
-    # SystemVerilog model parameters
+    # print what a SystemVerilog model of the channel needs
     print(f"sv_powerdown_v = {powerdown:.4f}")
     print(f"sv_start_v = {start['start_level']:.4f}")
     print(f"sv_bias_start_ns = {start['bias_start'] * 1e9:.4g}")
     print(f"sv_slew_rise_v_per_us = {steps['slew_rise'] / 1e6:.4g}")
     print(f"sv_slew_fall_v_per_us = {steps['slew_fall'] / 1e6:.4g}")
     print(f"sv_tau_ns = {steps['tau'] * 1e9:.4g}")
-    print(f"note: model CPU time {time.process_time() - started:.1f} s in Python, without ngspice")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: CPU time {time.process_time() - started:.1f} s in Python and "
+          f"{children.ru_utime + children.ru_stime:.1f} s in ngspice")
     return 0
 
 

@@ -36,11 +36,11 @@ def settling_time(step, band, tau, slew=None):
     return (step - linear) / slew + tau * math.log(linear / band)
 
 
-def settled_value(start, final, elapsed, tau, slew=None):
-    """Output `elapsed` after a step from `start` toward `final`, by the same slew and pole."""
+def settling_error(start, final, elapsed, tau, slew=None):
+    """Error left `elapsed` after a step from `start` toward `final`, by the same slew and pole."""
     error = start - final
     if elapsed <= 0:
-        return start
+        return error
     sign = 1.0 if error >= 0 else -1.0
     size = abs(error)
     if slew is not None:
@@ -48,10 +48,15 @@ def settled_value(start, final, elapsed, tau, slew=None):
         if size > linear:
             slewing = (size - linear) / slew
             if elapsed <= slewing:
-                return final + sign * (size - slew * elapsed)
+                return sign * (size - slew * elapsed)
             elapsed -= slewing
             size = linear
-    return final + sign * size * math.exp(-elapsed / tau)
+    return sign * size * math.exp(-elapsed / tau)
+
+
+def settled_value(start, final, elapsed, tau, slew=None):
+    """Output `elapsed` after a step from `start` toward `final`."""
+    return final + settling_error(start, final, elapsed, tau, slew)
 
 
 def wakeup_time(start, final, bias_start, tau, slew_rise, slew_fall, band):

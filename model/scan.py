@@ -54,7 +54,7 @@ def settling_errors(parameters, events):
             elapsed = (event["sample"] - event["kick"]) * CLOCK
             start = 0.0
         slew = parameters["slew_fall"] if start > level else parameters["slew_rise"]
-        errors.append(channel.settled_value(start, level, elapsed, tau, slew) - level)
+        errors.append(channel.settling_error(start, level, elapsed, tau, slew))
     return np.array(errors)
 
 
@@ -67,7 +67,7 @@ def budget(parameters, scans, seed, wake_cycles=30, settle_cycles=20):
     generator = np.random.default_rng(seed)
     shape = (scans, CHANNELS)
 
-    # static terms, the same in every scan
+    # compute the static terms, the same in every scan
     systematic = np.array([channel.interpolate(parameters["levels"], parameters["systematic"], level)
                            for level in levels])
     gain = np.array([channel.finite_gain_error(level, channel.interpolate(
@@ -76,7 +76,7 @@ def budget(parameters, scans, seed, wake_cycles=30, settle_cycles=20):
                         for level in levels])
     settling = settling_errors(parameters, events)
 
-    # sampled noise, a fresh draw at every sample
+    # draw the sampled noise afresh at every sample
     ktc = generator.normal(0.0, parameters["ktc"], shape)
     noise = generator.normal(0.0, parameters["noise"], shape)
 
