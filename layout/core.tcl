@@ -615,8 +615,8 @@ via2 $bus(vbp) $vbp_top
 # sources on the A units' centre line, drains a quarter width from each side's own centre
 set mirror_track(A) [expr {$mirror_y + $mirror_width(A) / 4}]
 set mirror_track(B) [expr {$mirror_y + $lift(B) - $mirror_width(B) / 4}]
-set b_bottom [expr {$mirror_y + $lift(B) - $mirror_width(B) / 2}]
-if {$mirror_track(B) > $mirror_y - 0.5 || $b_bottom > $mirror_y - 0.3} {
+set output_bottom [expr {$mirror_y + $lift(B) - $mirror_width(B) / 2}]
+if {$mirror_track(B) > $mirror_y - 0.5 || $output_bottom > $mirror_y - 0.3} {
     error "the output side, $mirror_width(B) um a unit, is too narrow for the vss track on the diode side's centre"
 }
 hwire $mirror_track(A) $bus(mirror) $mirror_x2
