@@ -7,7 +7,7 @@ import numpy as np
 import channel
 import netlist
 from channel import ModelError
-from simulate import measure, read_figure, read_probes, read_table
+from simulate import measure, read_figure, read_table
 
 LEVELS = (0.15, 0.6)
 BAND = 1e-3

@@ -24,7 +24,6 @@ set ngbehavior=hsa
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-PROBE = re.compile(r"^\s*@([^\s\[]+)\[(\w+)\]\s*=\s*(\S+)\s*$")
 
 
 def read_table(path, columns):
@@ -51,19 +50,6 @@ def read_figure(log, name):
     if not math.isfinite(value):
         raise ModelError(f"{name} = {values[0]} is not finite")
     return value
-
-
-def read_probes(log, quantity):
-    """Device values that `print @device[quantity]` wrote, by device name."""
-    values = {}
-    for line in log.splitlines():
-        found = PROBE.match(line)
-        if found and found.group(2) == quantity:
-            value = float(found.group(3))
-            if not math.isfinite(value):
-                raise ModelError(f"@{found.group(1)}[{quantity}] = {found.group(3)} is not finite")
-            values[found.group(1).lower()] = value
-    return values
 
 
 class Runner:
