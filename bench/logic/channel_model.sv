@@ -8,17 +8,15 @@ module channel_model (
 );
 
     // Slow-corner timing
-    // The figures come from the extracted core in signoff run signoff/whelkmux.toml at commit
-    // 8ce2500. At ss_cold out rests near 0.79 V in power-down and reaches 1 mV of a 0.6 V
-    // input 0.304 us after en, and a change from 0.15 to 0.6 V through 10 kOhm settles to 1 mV
-    // in 0.249 us (0.232 us at ss_hot). The values below give 0.304 us and 0.251 us. The model
-    // times the change from the new sel, which rises 50 ns after the old sel's fall that the
-    // change bench starts from, so the model settles later than the transistors. The 1.24 V
-    // kick 19 ns after en is left out, because the start time covers it.
-    localparam real powerdown_level = 0.79;     // V
-    localparam real start_time      = 105.0;    // ns
-    localparam real slew_rate       = 0.005;    // V/ns
-    localparam real time_constant   = 38.0;     // ns
+    // Each value is the slower of ss_cold and ss_hot in the channel model's parameters, printed
+    // by the model bench of signoff run signoff/whelkmux.toml at commit 50136df on the extracted
+    // core: start level 0.539 and 0.722 V, bias start 209.8 and 118.2 ns, rising slew 4.736 and
+    // 4.779 V/us, and time constant 18.84 and 14.2 ns. The start level is the one farther from
+    // the 0.15 V input. The falling slew, 5.7 V/us or more, is faster and is not modelled.
+    localparam real powerdown_level = 0.722;    // V
+    localparam real start_time      = 209.8;    // ns
+    localparam real slew_rate       = 0.004736; // V/ns
+    localparam real time_constant   = 18.84;    // ns
 
     localparam real refresh_interval = 1.0;     // ns
 
