@@ -149,6 +149,54 @@ def plot_offset(folder, label, path):
     plt.close(figure)
 
 
+BUDGET_TERMS = ("offset, systematic", "offset, mismatch", "finite gain", "settling with slew",
+                "leakage, 10 kOhm", "kT/C, 2 pF", "noise (estimate)")
+
+
+def budget_rows(folder, corner):
+    """Worst contribution of each term, in mV, from the model bench's budget table."""
+    log = os.path.join(folder, "spec", "model", corner, "command.log")
+    if not os.path.isfile(log):
+        raise PlotError(f"{log}: no such file")
+    with open(log) as handle:
+        text = handle.read()
+    rows = {}
+    for term in BUDGET_TERMS + ("sum",):
+        found = re.findall(rf"^note:   {re.escape(term)} +(\S+) +(\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise PlotError(f"{log}: {len(found)} budget lines for {term!r}, expected 1")
+        rows[term] = float(found[0][0])
+    if abs(sum(rows[term] for term in BUDGET_TERMS) - rows["sum"]) > 0.01:
+        raise PlotError(f"{log}: the terms do not add up to the printed sum")
+    return rows
+
+
+def plot_budget(folder, label, path):
+    corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
+    tables = {corner: budget_rows(folder, corner) for corner in corners}
+    colours = ("tab:blue", "tab:cyan", "tab:green", "tab:olive", "tab:brown", "tab:purple", "tab:orange")
+
+    # stack each term's worst contribution
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    bottoms = [0.0] * len(corners)
+    for term, colour in zip(BUDGET_TERMS, colours):
+        heights = [tables[corner][term] for corner in corners]
+        axes.bar(corners, heights, bottom=bottoms, color=colour, label=term, width=0.55)
+        bottoms = [bottom + height for bottom, height in zip(bottoms, heights)]
+    for index, corner in enumerate(corners):
+        axes.text(index, bottoms[index] + 0.15, f"{tables[corner]['sum']:.2f} mV", ha="center", fontsize=8)
+    axes.axhline(12, color="tab:red", linewidth=0.8)
+    axes.text(len(corners) - 0.6, 12.25, "limit 12 mV", ha="right", fontsize=8, color="tab:red")
+    axes.set_ylim(0, 14)
+    axes.set_ylabel("worst contribution (mV)")
+    axes.set_title("Channel model error budget, 10,000 scans of eight channels")
+    axes.legend(fontsize=7, loc="upper left", ncol=2)
+    footer(figure, label)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from finished signoff runs")
     parser.add_argument("--channel", default="build/signoff/whelkmux", help="folder of the channel's run")
@@ -166,7 +214,8 @@ def main():
         for name, function, folder, label in (
                 ("wakeup", plot_wakeup, arguments.channel, channel),
                 ("loop", plot_loop, arguments.channel, channel),
-                ("offset", plot_offset, arguments.mismatch, mismatch)):
+                ("offset", plot_offset, arguments.mismatch, mismatch),
+                ("budget", plot_budget, arguments.channel, channel)):
             path = os.path.join(arguments.out, f"{name}.png")
             print(f"plots: {path}")
             function(folder, label, path)
