@@ -108,3 +108,18 @@ Clock period hidden from synthesis
 ----------------------------------
 
 The stock flow reads the clock period for synthesis out of the SDC with a text match that knows only ``set clk_period N`` or a literal ``-period N``. An SDC that wrote ``-period $period`` passed the text ``$period`` on, and synthesis ran with no clock target. The SDC in ``flow/`` names its variable ``clk_period``.
+
+Model wake-up started at the push-up peak
+-----------------------------------------
+
+The first channel model took the bias start at the peak of the push that ``out`` gets when ``en`` rises, and its wake-up was 23 to 29 % short of the transistors' at ss_cold. There ``out`` rests at 0.53 V in power-down, close to the input, so the push takes it past the input and turns the ``inn`` side of the pair off, which holds the mirror gate low until about 210 ns. The bias start is now the later of the peak and the moment the mirror gate first reaches 90 % of its level, and the error is 5.5 % at ss_cold.
+
+Model time constant from the whole small step
+---------------------------------------------
+
+A time constant taken from the full 1 mV settling of a small step put the model's wake-up 7 to 12 % over the transistors' at tt, ss_hot and ff_hot. The first nanoseconds of a step, held back by the input's RC and the second pole, act as a delay that the wake-up doesn't have. The time constant is now taken from the 90 % point of each step to its 1 mV settling, over six steps of 30 to 50 mV up and down, and the wake-up errors are 0.8 to 5.5 %.
+
+Mismatch share from gm
+----------------------
+
+The model's mismatch sigma, with each device's share taken from its gm ratio, came out 9 % above the sigma of 200 samples. In the kit's transistor model the threshold also enters the mobility term, so a threshold shift moves the current by less than gm times the shift. Each device's share is now found by moving its ``delvto`` by 1 mV, which lands within 1 % of the samples.

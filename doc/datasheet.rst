@@ -1,0 +1,501 @@
+whelkmux datasheet
+==================
+
+whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer, built on SKY130 (sky130A) with 1.8 V devices. It drives the 2 pF sampling network of a SAR ADC from inputs of 0.15 to 0.6 V behind source impedances of up to 10 kOhm. A wake-and-scan sequencer in SystemVerilog powers the buffer up, steps through the channels break-before-make and raises ``ready`` when the selected channel has settled to within 1 mV. Between scans the buffer is powered down and draws a few nanoamperes.
+
+Features
+--------
+
+- Eight inputs, each with a series res_high_po resistor and nfet_01v8 and pfet_01v8 clamps.
+- Transmission-gate selection with one pass nfet and one pass pfet a channel.
+- Two-stage Miller OTA in unity gain with a pfet_01v8_lvt input pair, a nulling resistor and a 1 pF cap_mim_m3_1.
+- Wake-up to 1 mV within 0.31 us and a channel change within 0.25 us at every corner.
+- 45 uA active at typical, 3.2 nA in power-down at ff, 125 C.
+- Pre-charge of the OTA's internal nodes in power-down, so every wake-up starts from the same state.
+- Programmable wake and settle counts, a held-``ack`` rule for ADCs with long conversions, and an ``ack`` timeout.
+
+Block diagram
+-------------
+
+::
+
+   in0 ──[prot]──┐
+   in1 ──[prot]──┤  mux8                           core
+    ...          ├──[tgate x8]── muxout ──┬────────────────────────────┐
+   in7 ──[prot]──┘       ▲                │  ota: lvt pair, Miller Cc   ├── out ──/ 2 pF ADC
+                         │ sel0..sel7     │  and Rz, lvt second stage   │
+   ibias ─────────────── │ ───────────────┼── bias ── precharge ────────┘
+                         │                     ▲ en
+    whelkmux_seq: clk rst_n start ack ──► en sel[7:0] ready channel[2:0] busy
+
+The OTA, its bias and the pre-charge form the drawn ``core`` (4940 um2), shown below. The protection and the multiplexer are schematics, and the sequencer is a standard-cell block of its own.
+
+.. image:: layout.png
+   :width: 60 %
+
+Pins
+----
+
+The analog channel has these pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 18 50
+
+   * - Pin
+     - Direction
+     - Range
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for every block
+   * - ``in0`` to ``in7``
+     - analog input
+     - 0.15 to 0.6 V
+     - source impedance up to 10 kOhm
+   * - ``out``
+     - analog output
+     - 0.15 to 0.6 V
+     - drives the ADC's 2 pF sampling network
+   * - ``ibias``
+     - analog input
+     - 5 uA +-15 %, sunk
+     - from the chip's reference, opened while ``en`` is low
+   * - ``en``
+     - digital input
+     - 1.8 V CMOS
+     - high: bias and OTA on, low: power-down and pre-charge
+   * - ``sel0`` to ``sel7``
+     - digital input
+     - 1.8 V CMOS
+     - one-hot channel select, all low allowed
+
+The sequencer ``whelkmux_seq`` has these pins. Its outputs drive the channel's ``en`` and ``sel`` inputs through sky130_fd_sc_hd buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - up to 50 MHz
+   * - ``rst_n``
+     - input
+     - asynchronous assert, synchronous release
+   * - ``start``
+     - input
+     - starts a scan on its rising edge, ignored while ``busy``
+   * - ``wake_cycles[7:0]``
+     - input
+     - cycles from ``en`` to the first ``ready`` (0 means 256)
+   * - ``settle_cycles[7:0]``
+     - input
+     - cycles from a channel change to ``ready`` (0 means 256)
+   * - ``ack``
+     - input
+     - synchronous to ``clk``, the ADC holds its sample
+   * - ``en``, ``sel[7:0]``
+     - output
+     - to the channel, ``sel`` all low whenever ``en`` is low
+   * - ``ready``
+     - output
+     - the selected channel has settled
+   * - ``channel[2:0]``, ``busy``
+     - output
+     - channel in use, scan in progress
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply ``vdd``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Input voltage
+     - 0.15 V
+     - 
+     - 0.6 V
+   * - Source impedance
+     - 
+     - 
+     - 10 kOhm
+   * - ``ibias``
+     - 4.25 uA
+     - 5 uA
+     - 5.75 uA
+   * - Load on ``out``
+     - 
+     - 2 pF
+     - 2 pF
+   * - ``clk``
+     - 
+     - 20 MHz
+     - 50 MHz
+
+The figures below were simulated at four corners: tt (1.8 V, 27 C, 5 uA), ss_cold (1.62 V, -40 C, 4.25 uA), ss_hot (1.62 V, 125 C, 4.25 uA) and ff_hot (1.98 V, 125 C, 5.75 uA), with the kit's resistors and capacitors high at ss and low at ff. The bias reference in every testbench is a pfet_01v8 current source with 0.5 pF of pin capacitance, fed from its own supply, so that it saturates when the ``ibias`` pin opens.
+
+Operation
+---------
+
+After ``start`` the sequencer raises ``en`` and ``sel0`` on the same ``clk`` edge. The bias and the OTA start, and ``ready`` rises ``wake_cycles`` edges later. The ADC takes its sample while ``ready`` is high and raises ``ack``. On the edge at which the sequencer sees that ``ack``, it drops ``ready`` and every ``sel``. One whole cycle later it selects the next channel, and ``ready`` rises again ``settle_cycles`` edges after that. After the ``ack`` of channel 7 it drops ``en`` with ``sel``, and the channel powers down.
+
+::
+
+   clk      _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\
+   start    ___/‾‾‾‾‾‾‾\________________________________________________
+   en       _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   sel0     _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+   sel1     _____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   ready    _________________/‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   ack      _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                 |   wake    |           |  settle   |
+                                     break
+
+The diagram has ``wake_cycles`` and ``settle_cycles`` of 3. ``ack`` is accepted only once it has been seen low on a ``clk`` edge while the current ``ready`` is high. An ADC can therefore hold ``ack`` high through a conversion longer than ``settle_cycles``, as in the diagram, and the next channel is never acknowledged by the previous channel's ``ack``. If ``ack`` does not come within 256 cycles of ``ready``, the scan ends and the channel powers down.
+
+Registers
+---------
+
+The sequencer has no register file. Its two counts are inputs that the chip holds in its own registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Input
+     - Reset
+     - Meaning
+   * - ``wake_cycles[7:0]``
+     - held by the chip
+     - ``clk`` cycles from ``en`` to the first ``ready``, 1 to 255, and 0 for 256
+   * - ``settle_cycles[7:0]``
+     - held by the chip
+     - ``clk`` cycles from the next ``sel`` to ``ready``, 1 to 255, and 0 for 256
+
+A count of 0 means 256, so that a cleared register never gives an unsettled sample.
+
+ADC contract
+------------
+
+The ADC samples ``out`` with its own switch into its 2 pF capacitor and empties the capacitor while it converts. When its switch closes again onto the empty capacitor, ``out`` dips by up to 0.52 V, and the buffer must recover before the next sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Item
+     - Requirement
+     - Scan testbench
+   * - Sample (switch opens)
+     - on a ``clk`` edge while ``ready`` is high, with ``ack`` raised on that edge
+     - first edge after ``ready``
+   * - ``ack``
+     - synchronous to ``clk``, within 256 cycles of ``ready``, and low on at least one edge while ``ready`` is high
+     - high for 30 cycles
+   * - Switch closes
+     - after the next channel's ``ready`` has risen
+     - 30 cycles after ``ack``
+   * - Tracking before the next sample
+     - at least 250 ns (5 cycles at 20 MHz)
+     - 8 cycles
+   * - ``settle_cycles``
+     - at least 3 at 20 MHz
+     - 20
+
+The recovery time and the shortest settle count come from runs of the scan testbench at ss_cold on an earlier sizing of the core (commit 4242090), whose tail, load and ``vbp`` diode were 1 % narrower. The buffer then recovered from the kick to within 1 mV in at most 226 ns, and with 4 cycles of tracking a held sample moved by 1.9 mV. With ``settle_cycles`` at 3 the error at ``ready`` was 0.39 mV, and at 2 it was 1.13 mV. These hold for an ADC whose switch stays open while the channel changes. An ADC that closes its switch before the next ``ready`` loads the channel change with 2 pF.
+
+Power-down
+----------
+
+While ``en`` is low the bias opens ``ibias`` with a series switch, pulls ``vbp`` to ``vdd`` and grounds its diode, and the pre-charge holds the OTA's first-stage output and mirror gate at ``vss``. No bias current flows, and the supply current is the leakage of the clamps, the OTA, the bias and the inverters. The chip's reference saturates toward its own supply while its pin is open and must recover when the pin closes, which is part of the wake-up. ``out`` is not driven in power-down. It rests where the leakage leaves it, near 0 V at tt, ss_hot and ff_hot and at 0.53 V at ss_cold, and the wake-up figures include the start from there. When ``en`` rises, the output load turns on before the second stage and pushes ``out`` up (to 0.99 V at ss_cold) before the loop takes over, which the wake-up plot below shows.
+
+Application notes
+-----------------
+
+**Source impedance.** The channel change and the scan figures include a 10 kOhm source on every input. The selected input sees the leakage of the seven off channels and the input's own capacitance. The leakage into an off input at 0.6 V is under 1 nA at ff, 125 C, so 10 kOhm adds well under 0.1 mV. A source above 10 kOhm slows the channel change in proportion, because the on channel's input capacitance (see below) is charged through it.
+
+**Settle counts against the clock.** ``settle_cycles`` times the clock period must cover the channel change for the largest step between consecutive channels, which is 0.25 us for a 0.45 V step through 10 kOhm at the slowest corner. ``wake_cycles`` times the period must cover the wake-up, 0.31 us at the slowest corner. Add one cycle to each for the ``sel`` and ``en`` buffers. The testbenches run at 20 MHz with ``wake_cycles`` 30 (1.5 us) and ``settle_cycles`` 20 (1 us), which leaves a factor of four over the slowest corner. Adjacent channels of the scan testbench differ by 64 mV, and for such small steps the settle count can be as short as the ADC contract gives.
+
+**Offset.** The offset is untrimmed. It is set by the pair's and the mirror's mismatch, with a systematic part under 1 mV. An ADC that needs better than 7.5 mV must calibrate it.
+
+**Noise.** ngspice's devices are silent in transient, so the noise figure in the table is an estimate from ``.noise`` of the channel, integrated over the buffer's bandwidth, and not a simulated sample.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners, and typical is tt. Each figure names its view and the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 48
+
+   * - Run
+     - What was run
+   * - A
+     - ``signoff run signoff/whelkmux.toml`` at commit 8d402d8 (``make plots``), SIGNOFF PASS. ``core`` is the capacitance-only extraction of ``layout/core.tcl``. ``prot``, ``tgate`` and the kit's logic cells are schematics with estimated wire loads.
+   * - B
+     - ``signoff run signoff/core.toml`` at commit 8d402d8, SIGNOFF PASS, on the extracted core alone, at tt, ss_hot and ff_hot.
+   * - C
+     - ``signoff run crossings/mismatch.toml`` at commit 8d402d8 (``make mismatch``), on the schematic, 200 samples at tt and ss_cold.
+   * - D
+     - ``signoff sim signoff/whelkmux.toml input_cap --corner C`` at commit 3ec39e9 for each corner, with the extracted core.
+
+Rows marked model come from the channel model's bench in run A, and its noise is an estimate from ``.noise``, because ngspice's devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 9 9 9 11 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - View, run
+   * - Wake-up from ``en`` to 1 mV
+     - 0.6 V in
+     - 0.118 us
+     - 0.161 us
+     - 0.304 us
+     - 1.5 us max (0.5 us stretch)
+     - extracted, A
+   * - Channel change to 1 mV
+     - 0.15 to 0.6 V through 10 kOhm
+     - 0.195 us
+     - 0.215 us
+     - 0.249 us
+     - 1 us max
+     - extracted, A
+   * - Phase margin
+     - 2 pF, 0.15 and 0.6 V in
+     - 59.8 deg
+     - 65.9 deg
+     - 69.1 deg
+     - 55 deg min
+     - extracted, A
+   * - Phase margin of the core alone
+     - 2 pF, tt, ss_hot, ff_hot
+     - 62.3 deg
+     - 67.9 deg
+     - 68.8 deg
+     - 55 deg min
+     - extracted, B
+   * - Unity-gain frequency
+     - 2 pF, 0.15 and 0.6 V in
+     - 5.54 MHz
+     - 8.58 MHz
+     - 8.81 MHz
+     - 
+     - extracted, A
+   * - Open-loop DC gain
+     - 0.15 V in
+     - 63.2 dB
+     - 67.9 dB
+     - 69.1 dB
+     - 80 dB min, stretch, missed
+     - extracted, A
+   * - Open-loop DC gain
+     - 0.6 V in
+     - 73.0 dB
+     - 73.5 dB
+     - 73.5 dB
+     - 
+     - extracted, A
+   * - Offset, \|mean\| + 3 sigma
+     - 30 samples, 0.15 and 0.6 V in
+     - 6.68 mV
+     - 7.12 mV
+     - 7.48 mV
+     - 12 mV max
+     - extracted, A
+   * - Offset, mean and sigma
+     - 200 samples, tt, 0.15 / 0.6 V in
+     - 
+     - -0.32 / -0.39 mV, sigma 2.13 / 2.15 mV
+     - 
+     - 
+     - schematic, C
+   * - Offset, \|mean\| + 3 sigma
+     - 200 samples, tt and ss_cold
+     - 6.50 mV
+     - 6.83 mV
+     - 6.83 mV
+     - 12 mV max
+     - schematic, C
+   * - Active supply current
+     - ``vdd`` and ``ibias``, tt
+     - 
+     - 44.9 uA
+     - 
+     - 150 uA max
+     - extracted, A
+   * - Power-down supply current
+     - ``vdd`` and ``ibias``, ff_hot
+     - 
+     - 
+     - 3.2 nA
+     - 2 uA max
+     - extracted, A
+   * - Leakage into an off input
+     - 0.6 V, ff_hot
+     - 
+     - 
+     - 0.22 nA
+     - 100 nA max
+     - extracted, A
+   * - Input capacitance, on channel
+     - 0.6 V, 100 kHz
+     - 146 fF
+     - 156 fF
+     - 169 fF
+     - 
+     - extracted, D
+   * - Input capacitance, off channel
+     - 0.6 V, 100 kHz
+     - 17.4 fF
+     - 18.7 fF
+     - 20.3 fF
+     - 
+     - extracted, D
+   * - Scan, error at ``ready``
+     - 8 channels, 2 scans
+     - 0.287 mV
+     - 0.433 mV
+     - 0.841 mV
+     - 12 mV max
+     - extracted, A
+   * - Scan, error of each held sample
+     - 8 channels, 2 scans
+     - 1.52 mV
+     - 2.24 mV
+     - 3.43 mV
+     - 12 mV max
+     - extracted, A
+   * - Model wake-up against transistors
+     - 
+     - 0.79 %
+     - 0.79 %
+     - 5.49 %
+     - 15 % max
+     - model, A
+   * - Error budget, sum of worst terms
+     - 10,000 scans of 8 channels
+     - 7.89 mV
+     - 8.36 mV
+     - 9.15 mV
+     - 12 mV max
+     - model, A
+   * - Output noise, estimate
+     - ``.noise``, 10 Hz to 1 GHz, 0.15 and 0.6 V in
+     - 208 uV rms
+     - 272 uV rms
+     - 342 uV rms
+     - 
+     - model, A
+   * - kT/C of the 2 pF
+     - -40 to 125 C
+     - 40 uV rms
+     - 45 uV rms
+     - 52 uV rms
+     - 
+     - model, A
+   * - Core area and wiring
+     - drawn core
+     - 
+     - 4940 um2, 462 fF
+     - 
+     - 
+     - extracted, B
+
+The error budget at each corner, in mV, is the worst and the rms contribution of each term over the model's scan. The mismatch term is 3 sigma and sigma of one die, and the noise and kT/C terms are fresh draws at every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Offset, systematic
+     - 0.31 / 0.30
+     - 0.15 / 0.15
+     - 0.48 / 0.45
+     - 0.74 / 0.65
+   * - Offset, mismatch
+     - 6.50 / 2.17
+     - 6.44 / 2.15
+     - 6.49 / 2.16
+     - 6.50 / 2.17
+   * - Finite gain
+     - 0.13 / 0.10
+     - 0.13 / 0.10
+     - 0.13 / 0.11
+     - 0.13 / 0.12
+   * - Settling with slew
+     - under 0.001
+     - under 0.001
+     - under 0.001
+     - under 0.001
+   * - Leakage through 10 kOhm
+     - under 0.001
+     - under 0.001
+     - 0.002 / 0.001
+     - 0.003 / 0.002
+   * - kT/C, 2 pF
+     - 0.20 / 0.05
+     - 0.18 / 0.04
+     - 0.23 / 0.05
+     - 0.23 / 0.05
+   * - Noise, estimate
+     - 1.23 / 0.27
+     - 0.99 / 0.22
+     - 1.30 / 0.29
+     - 1.55 / 0.34
+   * - Sum
+     - 8.36 / 2.21
+     - 7.89 / 2.17
+     - 8.63 / 2.23
+     - 9.15 / 2.29
+
+The budget leaves out the charge that the ADC's own switch puts on the held sample when it opens, which is most of the held-sample error of the scan testbench.
+
+The sequencer
+-------------
+
+The sequencer passes its self-checking Verilator testbench, around a real-number model of the channel timed from the channel model's slow-corner parameters, with 0 failures over its nine cases, and its Icarus reset test with 0 unknown output bits (run A). It goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd at a 20 ns clock. Timed with a 5 % derate, its worst setup slack is 12.76 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.0995 ns at the fast corner (ff, -40 C, 1.95 V), with no routing or antenna violation (run A). It has 200 cells of 2094 um2, fill and taps aside, on a die of 67 by 67 um (4484 um2).
+
+Plots
+-----
+
+Each plot was made by ``make plots`` (``doc/plots/plots.py``) and names its run in its footer.
+
+.. image:: plots/wakeup.png
+   :width: 80 %
+
+.. image:: plots/loop.png
+   :width: 80 %
+
+.. image:: plots/offset.png
+   :width: 80 %
+
+.. image:: plots/budget.png
+   :width: 80 %

@@ -15,7 +15,7 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
 
 ## Results
 
-The figures below come from two whole runs of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25. The extracted column is the run at commit 8ce2500 as committed: `core` (ota, bias and pre-charge) is simulated from Magic's capacitance-only extraction of `layout/core.tcl`, and `prot`, `tgate` and the kit's logic cells from their schematics, with their estimated wire loads. The schematic column is the run on a scratch copy of commit 19ae1e7, whose circuit is the same, with the core's `layout` key deleted from `signoff/whelkmux.toml`, so that `core` is simulated from its schematics with their estimated wire loads. Each cell gives the schematic figure, then the extracted one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
+The figures below come from two whole runs of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25. The extracted column is the run at commit 8d402d8 as committed (made by `make plots`, and ending SIGNOFF PASS; the run at commit 8ce2500 gave the same figures): `core` (ota, bias and pre-charge) is simulated from Magic's capacitance-only extraction of `layout/core.tcl`, and `prot`, `tgate` and the kit's logic cells from their schematics, with their estimated wire loads. The schematic column is the run on a scratch copy of commit 19ae1e7, whose circuit is the same, with the core's `layout` key deleted from `signoff/whelkmux.toml`, so that `core` is simulated from its schematics with their estimated wire loads. Each cell gives the schematic figure, then the extracted one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -32,12 +32,14 @@ The figures below come from two whole runs of `signoff run signoff/whelkmux.toml
 | Scan of eight channels, worst error at `ready` | at most 12 mV | 0.433 / 0.433 mV | 0.287 / 0.287 mV | 0.561 / 0.561 mV | 0.840 / 0.841 mV |
 | Scan of eight channels, error of each held sample | at most 12 mV | 2.30 / 2.24 mV | 1.55 / 1.52 mV | 1.96 / 1.94 mV | 3.49 / 3.43 mV |
 | Open-loop DC gain (stretch), vin 0.15 V | at least 80 dB | 67.9 / 67.9 dB | 69.1 / 69.1 dB | 65.3 / 65.3 dB | 63.2 / 63.2 dB |
+| Channel model's wake-up against the transistors | at most 15 % | 0.79 % | 5.49 % | 2.56 % | 3.74 % |
+| Channel model's error budget, sum of each term's worst | at most 12 mV | 8.36 mV | 7.89 mV | 8.63 mV | 9.15 mV |
 
-The specification holds the offset at tt and the project's `offset_corners` row at the other three corners. The DC gain is a stretch row, gating nothing, and is missed; it reaches 73.5 dB with 0.6 V in at tt. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change.
+The specification holds the offset at tt and the project's `offset_corners` row at the other three corners. The channel model's two rows come from its own bench, which runs its block simulations on the same netlists. In the same run the sequencer's logic bench reports 0 failures and its reset test 0 unknown outputs, and the stock OpenROAD flow gives a worst setup slack of 12.76 ns and a worst hold slack of 0.0995 ns at a 20 ns clock with a 5 % derate, with no routing or antenna violation. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum. The DC gain is a stretch row, gating nothing, and is missed; it reaches 73.5 dB with 0.6 V in at tt. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change.
 
 The drawn core, from `signoff run signoff/core.toml` on the same commit: 4940 um2 (`core.area_um2`), 462 fF of extracted wiring capacitance (`core.wiring_fF`), no DRC violation, an LVS match of 19 devices and 7 ports against the leaves' schematics without their wire loads, and a phase margin of 62.3 to 68.8 deg at tt, ss_hot and ff_hot with 0.15 and 0.6 V in (at least 55 deg). `doc/layout.png` is drawn from the built GDS by `make layout-png` (`layout/png.py`).
 
-`doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold; both were made on the schematic, and each names its run. The channel model, the logic bench, the reset test and the sequencer's flow are not built yet, and `signoff/pending` lists each of them. `signoff run signoff/whelkmux.toml` therefore ends with SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off.
+`doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold. Both were made on the schematic, and each names its run. The DC gain's stretch goal stays in `signoff/pending` with its best figure. Only a last line of SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -92,7 +94,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Three targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, and `make layout-png` redraws `doc/layout.png`. `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws the core into `build/layout/core.gds`. Four targets stay outside CI: `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make layout-png` redraws `doc/layout.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
@@ -105,10 +107,18 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `bench/` | ngspice decks, one for each transistor row, their fixtures and `measure.py` |
 | `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
+| `model/` | the channel model and its command bench, with its own decks |
 | `layout/core.tcl` | the core drawn in Magic from one size table; `layout/png.py` draws its picture |
 | `crossings/` | the crossings' and the 200-sample configurations, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
 | `signoff/` | the locked limits, the channel's and the core's configurations and the pending list |
-| `doc/` | sizing note, crossings and mismatch tables, design review table, design failures and the layout picture |
+| `doc/` | datasheet, sizing note, channel model note, crossings and mismatch tables, design review table, design failures, the layout picture, and the plots with their generator in `doc/plots/` |
 | `tests/` | the project's own tests and their cases |
 
-Decks never include `spice/core.spice`. `core` is a listed cell with a layout, so signoff supplies its extraction to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy: the pair's n-well on its common source, caught by LVS in `signoff/core.toml`, the transmission gates' pfet gate on `sel`, caught by the leakage row in `signoff/whelkmux.toml`, and the sequencer's break cycle dropped, caught by the logic bench.
+Decks never include `spice/core.spice`. `core` is a listed cell with a layout, so signoff supplies its extraction to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy and each a slip that a designer could make.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `pair_well_on_source.patch` | the input pair's n-well and ring tied to the common source in the layout | LVS in `signoff/core.toml` |
+| `tgate_pfet_gate_on_sel.patch` | every transmission gate's pass pfet with its gate on `sel` | `input_leakage` at ff_hot |
+| `mirror_output_narrow.patch` | the mirror's M4 at 27 um against the 30 um of M3, in the schematic and the layout's size table | `model_budget` at every corner |
+| `seq_no_break.patch` | the sequencer's break cycle dropped | `logic_bench` |
