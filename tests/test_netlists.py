@@ -3,24 +3,16 @@
 import glob
 import os
 import re
+import sys
 import tomllib
 import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from netlist import logical_lines as spice_lines  # noqa: E402
+
 OWN_CELLS = ("prot", "tgate", "ota", "bias", "precharge", "mux8", "core", "whelkmux")
-
-
-def spice_lines(path):
-    """Logical lines of a SPICE file, with continuations joined and comments dropped."""
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line)
-    return lines
 
 
 def project_netlists():
