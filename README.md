@@ -15,7 +15,7 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
 
 ## Results
 
-The figures below come from two whole runs of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25. The extracted column is the run at commit 8d402d8 as committed (made by `make plots`, and ending SIGNOFF PASS; the run at commit 8ce2500 gave the same figures): `core` (ota, bias and pre-charge) is simulated from Magic's capacitance-only extraction of `layout/core.tcl`, and `prot`, `tgate` and the kit's logic cells from their schematics, with their estimated wire loads. The schematic column is the run on a scratch copy of commit 19ae1e7, whose circuit is the same, with the core's `layout` key deleted from `signoff/whelkmux.toml`, so that `core` is simulated from its schematics with their estimated wire loads. Each cell gives the schematic figure, then the extracted one, and the channel model's two rows were run on the extracted core alone. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
+The figures below come from two whole runs of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25. The extracted column is the run at commit 8d402d8 as committed (made by `make plots`, and ending SIGNOFF PASS; the run at commit 8ce2500 gave the same figures): `core` (ota, bias and pre-charge) is simulated from Magic's capacitance-only extraction of `layout/core.tcl`, and `prot`, `tgate` and the kit's logic cells from their schematics, with their estimated wire loads. The schematic column is the run on a scratch copy of commit 19ae1e7, whose circuit is the same, with the core's `layout` key deleted from `signoff/whelkmux.toml`, so that `core` is simulated from its schematics with their estimated wire loads. Each cell gives the schematic figure, then the extracted one, and the channel model's two rows were run only with the extracted core. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
