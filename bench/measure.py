@@ -88,6 +88,19 @@ def tian_loop_gain(voltage_out, voltage_in, probe_current):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def read_loop(voltage_run, current_run):
+    """Frequencies and loop gain from the wrdata files of the voltage and the current injection."""
+    frequency, out_re, out_im, in_re, in_im = read_table(voltage_run, 5)
+    frequency_current, current_re, current_im = read_table(current_run, 3)
+    if frequency != frequency_current:
+        raise MeasureError("the two AC runs have different frequencies")
+    gain = [
+        tian_loop_gain(complex(a, b), complex(c, d), complex(e, f))
+        for a, b, c, d, e, f in zip(out_re, out_im, in_re, in_im, current_re, current_im)
+    ]
+    return frequency, gain
+
+
 def loop_figures(frequency, gain):
     """DC gain, unity-gain frequency and phase margin of a loop gain."""
     magnitude = [abs(value) for value in gain]
@@ -226,14 +239,8 @@ def main(argv=None):
             print(f"{arguments.name} = {seconds * 1e6:.6g}")
 
         elif arguments.command == "loop":
-            frequency, out_re, out_im, in_re, in_im = read_table(run_folder_path(arguments.voltage_run), 5)
-            frequency2, current_re, current_im = read_table(run_folder_path(arguments.current_run), 3)
-            if frequency != frequency2:
-                raise MeasureError("the two AC runs have different frequencies")
-            gain = [
-                tian_loop_gain(complex(a, b), complex(c, d), complex(e, f))
-                for a, b, c, d, e, f in zip(out_re, out_im, in_re, in_im, current_re, current_im)
-            ]
+            frequency, gain = read_loop(run_folder_path(arguments.voltage_run),
+                                        run_folder_path(arguments.current_run))
             dc_gain, unity, margin = loop_figures(frequency, gain)
             print(f"dc_gain_db = {dc_gain:.4g}")
             print(f"ugf_mhz = {unity / 1e6:.4g}")

@@ -42,13 +42,8 @@ def loop_gains(runner):
     results = []
     for level in LEVELS:
         folder, _ = runner.run(f"loop_{level:g}", "bench/loop.sp", {"vin": level})
-        frequency, out_re, out_im, in_re, in_im = read_table(f"{folder}/loop_voltage.txt", 5)
-        frequency_current, current_re, current_im = read_table(f"{folder}/loop_current.txt", 3)
-        if not np.array_equal(frequency, frequency_current):
-            raise ModelError("the loop bench's two AC runs have different frequencies")
-        gain = [measure.tian_loop_gain(complex(a, b), complex(c, d), complex(e, f))
-                for a, b, c, d, e, f in zip(out_re, out_im, in_re, in_im, current_re, current_im)]
-        dc_db, unity, margin = measured(measure.loop_figures, list(frequency), gain)
+        frequency, gain = measured(measure.read_loop, f"{folder}/loop_voltage.txt", f"{folder}/loop_current.txt")
+        dc_db, unity, margin = measured(measure.loop_figures, frequency, gain)
         results.append({"gain": 10 ** (dc_db / 20), "gain_db": dc_db, "ugf": unity, "margin": margin})
     return results
 

@@ -69,14 +69,8 @@ def plot_wakeup(folder, label, path):
 
 
 def loop_gain(folder, case):
-    frequency, out_re, out_im, in_re, in_im = measure.read_table(
-        os.path.join(folder, "spec", "loop", case, "loop_voltage.txt"), 5)
-    frequency2, current_re, current_im = measure.read_table(
-        os.path.join(folder, "spec", "loop", case, "loop_current.txt"), 3)
-    if frequency != frequency2:
-        raise PlotError(f"{case}: the two AC runs have different frequencies")
-    gain = [measure.tian_loop_gain(complex(a, b), complex(c, d), complex(e, f))
-            for a, b, c, d, e, f in zip(out_re, out_im, in_re, in_im, current_re, current_im)]
+    run = os.path.join(folder, "spec", "loop", case)
+    frequency, gain = measure.read_loop(os.path.join(run, "loop_voltage.txt"), os.path.join(run, "loop_current.txt"))
     dc_gain, unity, margin = measure.loop_figures(frequency, gain)
     return frequency, gain, unity, margin
 
