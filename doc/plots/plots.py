@@ -1,10 +1,13 @@
 # Datasheet plots
 
 import argparse
+import cmath
 import glob
 import json
+import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 
@@ -76,9 +79,6 @@ def loop_gain(folder, case):
 
 
 def plot_loop(folder, label, path):
-    import cmath
-    import math
-
     figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     for corner, vin in (("tt", "0.15"), ("ss_hot", "0.15"), ("ff_hot", "0.6")):
         frequency, gain, unity, margin = loop_gain(folder, f"{corner}_vin_{vin}")
@@ -121,8 +121,6 @@ def offset_samples(folder, corner, vin):
 
 
 def plot_offset(folder, label, path):
-    import statistics
-
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for vin, colour in (("0.15", "tab:blue"), ("0.6", "tab:orange")):
         values = offset_samples(folder, "tt", vin)
