@@ -10,8 +10,7 @@ T {master, about 100 nA. M6 is twice M5, and M7 and M8
 on vddh take the difference of the two VGS} 80 -1300 0 0 0.2 0.2 {}
 T {M3 cuts off half of the mirror diode while start
 is high, which raises every leg about fourfold} 260 -1240 0 0 0.2 0.2 {}
-T {start-up: M9 while vlim is more than a threshold
-below vdd, M10 while start is high} 260 -470 0 0 0.2 0.2 {}
+T {start-up: M10 while start is high} 260 -470 0 0 0.2 0.2 {}
 T {legs copy the 0.5/4 fingers of M1 and M4, 10 nA each:
 M12, M16 and M23 two, M21 one, M26 ten, M11 a quarter.
 M15 and M20 are one finger of M5 at five times
@@ -26,7 +25,7 @@ T {replica of the limiter at 20 nA, 20 to 140 times
 the limiter's density in a fault at 125 C, so that
 vlim settles in microseconds. The reference sits
 lower to make up for it} 2160 -880 0 0 0.2 0.2 {}
-T {C1 lifts start with the vddh ramp. Until M25, a copy
+T {C1 lifts start when arm rises. Until M25, a copy
 of the replica, pulls it down to vref, start holds half
 of the mirror diode off and lets M26 charge vlim
 through M27} 2360 -1320 0 0 0.2 0.2 {}
@@ -179,24 +178,6 @@ C {devices/lab_pin.sym} 120 -430 0 1 {name=l29 lab=r1}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l30 lab=vddh}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -550 0 0 {name=M9
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -580 0 1 {name=l33 lab=pbias}
-C {devices/lab_pin.sym} 280 -550 0 0 {name=l34 lab=vdd}
-C {devices/lab_pin.sym} 320 -520 0 1 {name=l35 lab=vlim}
-C {devices/lab_pin.sym} 320 -550 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -400 0 0 {name=M10
 L=20
 W=0.42
@@ -483,7 +464,7 @@ MF=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2400 -1180 0 1 {name=l100 lab=start}
-C {devices/lab_pin.sym} 2400 -1120 0 1 {name=l101 lab=vddh}
+C {devices/lab_pin.sym} 2400 -1120 0 1 {name=l101 lab=arm}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -700 0 0 {name=M25
 L=0.5
 W=40
@@ -583,3 +564,124 @@ C {devices/lab_pin.sym} 1660 -120 0 1 {name=l141 lab=vss}
 C {devices/capa.sym} 1780 -150 0 0 {name=C16 m=1 value=15f lvs_ignore=open}
 C {devices/lab_pin.sym} 1780 -180 0 1 {name=l142 lab=vlim}
 C {devices/lab_pin.sym} 1780 -120 0 1 {name=l143 lab=vss}
+T {vdd sense, all from vddh: M28 pulls hold up
+and M30 pulls it down once vdd is up; M29
+adds to M28 while held, so hold snaps
+both ways and arm gives C1 a clean edge} 2800 -1320 0 0 0.2 0.2 {}
+T {hold clamps vlim to vss through M33;
+arm rises at the release and kicks start
+through C1} 2800 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -1000 0 0 {name=M28
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -1030 0 1 {name=l144 lab=vddh}
+C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 2820 -970 0 1 {name=l146 lab=hold}
+C {devices/lab_pin.sym} 2820 -1000 0 1 {name=l147 lab=vddh}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 -1000 0 0 {name=M29
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -1030 0 1 {name=l148 lab=vddh}
+C {devices/lab_pin.sym} 2980 -1000 0 0 {name=l149 lab=arm}
+C {devices/lab_pin.sym} 3020 -970 0 1 {name=l150 lab=hold}
+C {devices/lab_pin.sym} 3020 -1000 0 1 {name=l151 lab=vddh}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -700 0 0 {name=M30
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -730 0 1 {name=l152 lab=hold}
+C {devices/lab_pin.sym} 2780 -700 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2820 -670 0 1 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 2820 -700 0 1 {name=l155 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -1000 0 0 {name=M31
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -1030 0 1 {name=l156 lab=vddh}
+C {devices/lab_pin.sym} 3180 -1000 0 0 {name=l157 lab=hold}
+C {devices/lab_pin.sym} 3220 -970 0 1 {name=l158 lab=arm}
+C {devices/lab_pin.sym} 3220 -1000 0 1 {name=l159 lab=vddh}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -700 0 0 {name=M32
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -730 0 1 {name=l160 lab=arm}
+C {devices/lab_pin.sym} 3180 -700 0 0 {name=l161 lab=hold}
+C {devices/lab_pin.sym} 3220 -670 0 1 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 3220 -700 0 1 {name=l163 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -700 0 0 {name=M33
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -730 0 1 {name=l164 lab=vlim}
+C {devices/lab_pin.sym} 3380 -700 0 0 {name=l165 lab=hold}
+C {devices/lab_pin.sym} 3420 -670 0 1 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 3420 -700 0 1 {name=l167 lab=vss}
+C {devices/capa.sym} 1900 -150 0 0 {name=C17 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 -180 0 1 {name=l168 lab=hold}
+C {devices/lab_pin.sym} 1900 -120 0 1 {name=l169 lab=vss}
+C {devices/capa.sym} 2020 -150 0 0 {name=C18 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 2020 -180 0 1 {name=l170 lab=arm}
+C {devices/lab_pin.sym} 2020 -120 0 1 {name=l171 lab=vss}
