@@ -297,6 +297,25 @@ def wake_times(time, output, ready, enable, threshold, band, window=20e-9):
     return wakes
 
 
+def sense_thresholds(time, vdd, vlim, level):
+    """vdd where the limiter bias is released on the way up and held again on the way down.
+
+    vdd must rise to one peak and fall again, and vlim must start below `level`.
+    """
+    peak = max(range(len(vdd)), key=lambda index: vdd[index])
+    if peak == 0 or peak == len(vdd) - 1:
+        raise MeasureError("vdd does not rise and fall again")
+    if vlim[0] >= level:
+        raise MeasureError(f"vlim starts at {vlim[0]:.3g} V, not held below {level:g} V")
+    rises = [moment for moment, index in rising_edges(time, vlim, level) if index <= peak]
+    if not rises:
+        raise MeasureError("vlim is not released while vdd rises")
+    falls = [moment for moment, index in falling_edges(time, vlim, level) if index > peak]
+    if not falls:
+        raise MeasureError("vlim is not held again while vdd falls")
+    return value_at(time, vdd, rises[0]), value_at(time, vdd, falls[0])
+
+
 def quiet_range(level, out, reference, band):
     """Off-input levels around `reference` over which out stays within `band` of its value there."""
     base = value_at(level, out, reference)
@@ -598,6 +617,10 @@ def main(argv=None):
     scan.add_argument("--sample-delay", type=float, default=5e-9,
                       help="time from the rising edge of ack to the held sample (default 5 ns)")
 
+    sense = commands.add_parser("sense", help="vdd where the limiter bias is released and held again")
+    sense.add_argument("data", help="time, vdd and vlim")
+    sense.add_argument("--level", type=float, default=0.1, help="vlim above this is released (default 0.1 V)")
+
     neighbour = commands.add_parser("neighbour", help="the selected channel against one off input's level")
     neighbour.add_argument("data", help="off level, out, inner, vdd, vddh and the pin's source current")
     neighbour.add_argument("--reference", type=float, default=0.3)
@@ -646,6 +669,11 @@ def main(argv=None):
             print(f"worst_error_mv = {max(abs(error) for error in errors) * 1e3:.4g}")
             print(f"sample_error_mv = {max(abs(error) for error in held_errors) * 1e3:.4g}")
 
+        elif arguments.command == "sense":
+            release, hold = sense_thresholds(*read_table(run_folder_path(arguments.data), 3), arguments.level)
+            print(f"release_vdd = {release:.4g}")
+            print(f"hold_vdd = {hold:.4g}")
+
         elif arguments.command == "neighbour":
             figures = neighbour_figures(*read_table(run_folder_path(arguments.data), 6), arguments.reference,
                                         arguments.level, arguments.band)
@@ -655,6 +683,7 @@ def main(argv=None):
             print(f"note: pin current {abs(figures['pin_first']) * 1e6:.4g} uA at {figures['first']:g} V and "
                   f"{abs(figures['pin_last']) * 1e6:.4g} uA at {figures['last']:g} V, the ends of the sweep")
             print(f"shift_mv = {abs(figures['shift']) * 1e3:.4g}")
+            print(f"quiet_from_v = {figures['quiet_low']:.4g}")
             print(f"quiet_to_v = {figures['quiet_high']:.4g}")
             print(f"inner_headroom_mv = {figures['headroom'] * 1e3:.4g}")
             print(f"pin_ua = {figures['pin'] * 1e6:.4g}")

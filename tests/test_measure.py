@@ -371,6 +371,66 @@ def neighbour_sweep(bend_at, slope, direction=1.0, inner_gain=0.5, pin_resistanc
     return level, out, inner, [1.8] * len(level), [3.3] * len(level), pin
 
 
+def sense_sweep(release, hold, top=1.62, rate=50e3, step=10e-9):
+    """vdd from 0 V up to `top` and back at `rate` V/s, with vlim moving 50 mV/ns to 2 V from the
+    moment vdd passes `release` on the way up and back to 0 V once it falls through `hold`."""
+    time, vdd, vlim = [], [], []
+    rise = top / rate
+    t, level = 0.0, 0.0
+    while t <= 2 * rise:
+        supply = rate * t if t <= rise else top - rate * (t - rise)
+        released = supply >= release if t <= rise else supply > hold
+        level = min(2.0, level + 0.05e9 * step) if released else max(0.0, level - 0.05e9 * step)
+        time.append(t)
+        vdd.append(supply)
+        vlim.append(level)
+        t += step
+    return time, vdd, vlim
+
+
+class Sense(unittest.TestCase):
+    def test_known_release_and_hold(self):
+        print("measure: vdd at the release and at the hold, in both orders")
+        release, hold = measure.sense_thresholds(*sense_sweep(1.0, 0.7, step=1e-9), 0.1)
+        # vlim takes 2 ns to rise to 0.1 V and 38 ns to fall to it, while vdd moves 50 mV/us
+        self.assertAlmostEqual(release, 1.0 + 0.1e-3, delta=2e-4)
+        self.assertAlmostEqual(hold, 0.7 - 1.9e-3, delta=2e-4)
+        release, hold = measure.sense_thresholds(*sense_sweep(0.7, 1.0, step=1e-9), 0.1)
+        self.assertAlmostEqual(release, 0.7 + 0.1e-3, delta=2e-4)
+        self.assertAlmostEqual(hold, 1.0 - 1.9e-3, delta=2e-4)
+
+    def test_missing_events_fail(self):
+        print("measure: no release, no hold, vlim released from the start or vdd never falling fails")
+        time, vdd, vlim = sense_sweep(1.0, 0.7)
+        with self.assertRaises(measure.MeasureError):
+            measure.sense_thresholds(time, vdd, [0.0] * len(vlim), 0.1)
+        with self.assertRaises(measure.MeasureError):
+            measure.sense_thresholds(time, vdd, [0.0] + [2.0] * (len(vlim) - 1), 0.1)
+        with self.assertRaises(measure.MeasureError):
+            measure.sense_thresholds(time, vdd, [2.0] * len(vlim), 0.1)
+        with self.assertRaises(measure.MeasureError):
+            measure.sense_thresholds(time, sorted(vdd), vlim, 0.1)
+
+    def test_command_prints_both_figures_and_fails_on_bad_data(self):
+        print("measure: the sense command prints both figures and fails on a missing or garbled file")
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "sense.txt"), "w") as handle:
+                handle.write(" time v(vdd) v(vlim)\n")
+                for row in zip(*sense_sweep(1.1, 0.8, step=20e-9)):
+                    handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+            with open(os.path.join(folder, "garbled.txt"), "w") as handle:
+                handle.write(" time v(vdd) v(vlim)\n0 0 0\n1e-6 0.05\n")
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                self.assertEqual(measure.main(["sense", os.path.join(folder, "sense.txt")]), 0)
+            figures = dict(line.split(" = ") for line in output.getvalue().splitlines())
+            self.assertAlmostEqual(float(figures["release_vdd"]), 1.1, delta=2e-3)
+            self.assertAlmostEqual(float(figures["hold_vdd"]), 0.8 - 1.9e-3, delta=2e-3)
+            for name in ("absent.txt", "garbled.txt"):
+                with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+                    self.assertEqual(measure.main(["sense", os.path.join(folder, name)]), 1)
+
+
 class Neighbour(unittest.TestCase):
     def test_known_shift_headroom_and_pin(self):
         print("measure: an off input's shift, its inner headroom and pin current at vddh")
