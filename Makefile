@@ -105,7 +105,7 @@ DRAWN := core prot tgate whelkmux
 layout: $(DRAWN:%=build/layout/%.gds) build/lef/whelkmux.lef
 
 # the macro places the drawn leaves from their folders
-build/layout/whelkmux.gds: build/layout/core.gds build/layout/prot.gds build/layout/tgate.gds
+build/layout/whelkmux.gds: layout/macro.tcl build/layout/core.gds build/layout/prot.gds build/layout/tgate.gds
 
 # Magic writes the macro's LEF beside its GDS
 build/lef/whelkmux.lef: build/layout/whelkmux.gds

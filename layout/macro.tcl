@@ -1,0 +1,213 @@
+# Procedures shared by the macro scripts
+
+source [file join [file dirname [info script]] lib.tcl]
+
+# Read the port labels of a drawn cell's .mag, in um in its own frame
+proc mag_ports {path} {
+    set scale 0.01
+    set ports [dict create]
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale 1 2} $line]} {
+            set scale 0.005
+        } elseif {[regexp {^flabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            dict lappend ports $name [list $layer [expr {($x1 + $x2) / 2.0 * $scale}] \
+                [expr {($y1 + $y2) / 2.0 * $scale}]]
+        }
+    }
+    close $handle
+    return $ports
+}
+
+# Note a leaf's bounding box and ports, from its own run folder
+proc read_leaf {name} {
+    global leaf
+    addpath ../$name
+    load $name
+    select top cell
+    set leaf($name,bbox) [lmap value [box values] {expr {$value * 0.005}}]
+    set leaf($name,ports) [mag_ports ../$name/$name.mag]
+}
+
+# A leaf's port, placed with its bounding box's lower left at (x, y)
+proc port_at {name x y port} {
+    global leaf
+    lassign $leaf($name,bbox) bx1 by1
+    if {![dict exists $leaf($name,ports) $port]} {
+        error "$name has no port $port"
+    }
+    lassign [lindex [dict get $leaf($name,ports) $port] 0] layer px py
+    return [list [expr {$x + $px - $bx1}] [expr {$y + $py - $by1}] $layer]
+}
+
+proc leaf_size {name} {
+    global leaf
+    lassign $leaf($name,bbox) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Place a leaf with its bounding box's lower left at (x, y)
+proc place_leaf {instance name x y} {
+    global leaf
+    lassign $leaf($name,bbox) bx1 by1
+    place $instance $name [expr {$x - $bx1}] [expr {$y - $by1}]
+}
+
+# Via stack from metal2 up to metal4
+proc stack24 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+# Place the channel rows from (x, y) up: the pin inK on the left edge, then the protection
+# cell, then tgate abutted so that inner meets a and the rails join. Return tgate's x.
+proc channel_rows {protection x y} {
+    global plan row_y
+    lassign [leaf_size $protection] width height
+    lassign [leaf_size tgate] - tgate_height
+    if {abs($tgate_height - $height) > 0.01} {
+        error "$protection ($height um) and tgate ($tgate_height um) differ in height, so their rails don't meet"
+    }
+    set pitch [expr {$height + $plan(row_gap)}]
+    set tgate_x [expr {$x + $width}]
+    for {set row 0} {$row < $plan(rows)} {incr row} {
+        set row_y($row) [expr {$y + $row * $pitch}]
+        place_leaf prot$row $protection $x $row_y($row)
+        place_leaf gate$row tgate $tgate_x $row_y($row)
+
+        lassign [port_at $protection $x $row_y($row) pad] px py
+        hwire $py 0 $px metal2 0.4
+        port_label in$row metal2 0.2 $py
+    }
+    return $tgate_x
+}
+
+# sel wires: one metal3 track a row, rising from the bottom edge, the track of a higher
+# row further right, so each jog onto its gate's pad crosses no track still rising.
+# Return the x of the last track.
+proc sel_tracks {tgate_x} {
+    global plan row_y
+    lassign [port_at tgate $tgate_x 0 sel] sel_pad_x
+    set sel_x0 [expr {$sel_pad_x + $plan(sel_clear)}]
+    for {set row 0} {$row < $plan(rows)} {incr row} {
+        lassign [port_at tgate $tgate_x $row_y($row) sel] px py
+        set x [expr {$sel_x0 + $row * $plan(sel_pitch)}]
+        vwire $x 0 [expr {$py + 0.15}] metal3 0.3
+        hwire $py $px [expr {$x + 0.15}] metal3 0.3
+        via2 $px $py
+        port_label sel$row metal3 $x 0.2
+    }
+    return $x
+}
+
+# Run a metal2 stub from each gate's b to the muxout trunk at trunk_x; return their heights
+proc muxout_stubs {tgate_x trunk_x} {
+    global plan row_y
+    set stops {}
+    for {set row 0} {$row < $plan(rows)} {incr row} {
+        lassign [port_at tgate $tgate_x $row_y($row) b] bx by
+        hwire $by $bx $trunk_x metal2 0.4
+        via2 $trunk_x $by
+        lappend stops $by
+    }
+    return $stops
+}
+
+# Wire the core placed at (core_x, core_y): the muxout trunk onto inp, out to the right edge
+# of a macro `width` wide, out back to inn and ibias to the right edge, both on risers at
+# inn_x and ibias_x left of the core, and en down to the bottom edge
+proc core_wires {core_x core_y width trunk_x trunk_stops inn_x ibias_x} {
+    global plan
+
+    # muxout onto inp
+    lassign [port_at core $core_x $core_y inp] ix iy
+    lappend trunk_stops $iy
+    set trunk_stops [lsort -real $trunk_stops]
+    vwire $trunk_x [lindex $trunk_stops 0] [lindex $trunk_stops end] metal3 0.6
+    via2 $trunk_x $iy
+    hwire $iy $trunk_x $ix metal2 0.3
+
+    # out to the right edge, wide, since it carries the ADC's kick to its 2 pF
+    lassign [port_at core $core_x $core_y out] ox oy
+    hwire $oy $ox $width metal3 $plan(out_width)
+    box [on_grid [expr {$width - 0.2}]]um [on_grid $oy]um [on_grid [expr {$width - 0.2}]]um [on_grid $oy]um
+    label out FreeSans 0.2um 0 0 0 center metal3
+    port make
+
+    # out back to inn under the core, for unity gain
+    set feedback_y [expr {$core_y - 1.0}]
+    lassign [port_at core $core_x $core_y inn] nx ny
+    vwire $ox $feedback_y $oy metal3 0.6
+    via2 $ox $feedback_y
+    hwire $feedback_y $inn_x $ox metal2 0.4
+    via2 $inn_x $feedback_y
+    vwire $inn_x $feedback_y $ny metal3 0.4
+    via2 $inn_x $ny
+    hwire $ny $inn_x $nx metal2 0.3
+
+    # ibias under the core to the right edge
+    set ibias_y [expr {$core_y - 2.2}]
+    lassign [port_at core $core_x $core_y ibias] bx by
+    hwire $by $ibias_x $bx metal2 0.3
+    via2 $ibias_x $by
+    vwire $ibias_x $ibias_y $by metal3 0.4
+    via2 $ibias_x $ibias_y
+    hwire $ibias_y $ibias_x $width metal2 0.4
+    port_label ibias metal2 [expr {$width - 0.2}] $ibias_y
+
+    # en down to the bottom edge
+    lassign [port_at core $core_x $core_y en] ex ey
+    vwire $ex 0 $ey metal3 0.4
+    port_label en metal3 $ex 0.2
+}
+
+# A metal4 strap of `net` at x over the macro's full height, with a pin at each end
+proc strap {net x height} {
+    global plan
+    vwire $x 0 $height metal4 $plan(strap)
+    port_label $net metal4 $x 0.4
+    port_label $net metal4 $x [expr {$height - 0.4}]
+}
+
+# Supplies of the channel: vdd and vss straps in a pair of columns over the protection cells
+# (x_rows is the vss strap) and a pair beside the core (x_core), each row's rails tapped onto
+# the first pair, and the two pairs joined by the top row's vdd rail and the bottom row's
+# vss rail, which run from tgate's right edge above the core and below the muxout trunk
+proc channel_supplies {protection prot_x tgate_right x_rows x_core core_x core_y height} {
+    global plan row_y
+    set step [expr {$plan(strap) + $plan(strap_gap)}]
+    set column(vss,rows) $x_rows
+    set column(vdd,rows) [expr {$x_rows + $step}]
+    set column(vss,core) $x_core
+    set column(vdd,core) [expr {$x_core + $step}]
+    foreach net {vss vdd} {
+        foreach side {rows core} {
+            strap $net $column($net,$side) $height
+        }
+    }
+
+    # tap every row's rails onto the row straps
+    for {set row 0} {$row < $plan(rows)} {incr row} {
+        foreach net {vss vdd} {
+            lassign [port_at $protection $prot_x $row_y($row) $net] - ry
+            stack24 $column($net,rows) $ry
+        }
+    }
+
+    # join the two pairs
+    lassign [port_at $protection $prot_x $row_y([expr {$plan(rows) - 1}]) vdd] - top_rail
+    hwire $top_rail $tgate_right $column(vdd,core) metal2 0.6
+    stack24 $column(vdd,core) $top_rail
+    lassign [port_at $protection $prot_x $row_y(0) vss] - bottom_rail
+    hwire $bottom_rail $tgate_right $column(vss,core) metal2 0.6
+    stack24 $column(vss,core) $bottom_rail
+
+    # tap the core's supply pins onto the core straps
+    lassign [port_at core $core_x $core_y vdd] vx vy
+    hwire $vy $column(vdd,core) $vx metal2 0.4
+    stack24 $column(vdd,core) $vy
+    lassign [port_at core $core_x $core_y vss] sx sy
+    hwire $sy $column(vss,core) $sx metal1 0.4
+    via1 $column(vss,core) $sy
+    stack24 $column(vss,core) $sy
+}
