@@ -198,3 +198,18 @@ Stress on the 1.8 V devices at ff_hot
 -------------------------------------
 
 The stress row of ``whelkmux33`` reads 2.017 V at ff_hot against 1.98 V. At ff_hot ``vdd`` is 1.98 V, so every device between the rails already sits at the limit. When channel 0's input falls back from ``vddh`` to 0.3 V in 1 ns, ``muxout`` falls by 1.07 V, and the off gate of channel 3, whose input is at 0 V, couples 37 mV of undershoot into its ``inner`` node, which puts 2.017 V across that gate's pfet. Three attempts were simulated and none was kept. 200 fF on each ``inner`` node gave 1.995 V, 1 pF gave 1.984 V and slowed the channel change at ss_hot from 0.225 to 0.231 us, and a 5 kOhm series resistor in place of 1 kOhm gave 2.016 V. The undershoot shrinks with the capacitance on ``inner`` but never vanishes, so the row stays in ``signoff/pending`` with its figure.
+
+Limiters on while vdd is off
+----------------------------
+
+``limbias`` made ``vlim`` from ``vddh`` alone, so with ``vddh`` up and ``vdd`` held at 0 V every limiter stayed on. A pin at ``vddh`` then lifted its ``inner`` node and forward-biased the off gate's pfet drain into its n-well on ``vdd``. With all eight pins at ``vddh`` behind 10 kOhm, 729 uA flowed into the unpowered ``vdd`` at ff_hot (``bench/vdd_off.sp`` on the earlier ``limbias``). A vdd sense of ``vddh`` devices now clamps ``vlim`` to ``vss`` while ``vdd`` is low, and the same run reads nanoamperes.
+
+Sense thresholds moved by the start-up
+--------------------------------------
+
+The first sense compared a long nfet with its gate on ``vdd`` against a mirror leg of the master. The start-up lifts every leg fourfold, so once ``vlim`` was released the leg pulled ``hold`` back up and the hold chattered on a slow ramp of ``vdd``. Enough hysteresis to ride over the fourfold step left ``vlim`` released down to 0.43 V of ``vdd`` at the hot corners. A comparator against the reference fared no better, because the replica current into ``vref`` and the start-up move the reference as ``vlim`` comes up. The sense now needs no bias at all: a long pfet with its gate on ``vdd`` against an nfet with its gate on ``vdd``, with feedback from ``arm``.
+
+Release lost on a slow vdd ramp
+-------------------------------
+
+With the start-up kicked only by the edge of ``arm`` and a sense without feedback, a ramp of ``vdd`` over 1 ms raised ``arm`` so slowly that C1 never lifted ``start``, and with the master in its zero state ``vlim`` stayed near 0 V at tt and ss_cold. A second pfet, switched on by ``arm`` low, makes ``hold`` snap, and the same ramp now brings ``vlim`` up at every corner before ``vdd`` reaches 1.62 V.

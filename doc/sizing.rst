@@ -210,13 +210,24 @@ The bias currents come from a beta multiplier of 5 V devices on ``vddh``. M6 is 
 Start-up
 ~~~~~~~~
 
-Both the beta multiplier and ``vlim`` need a start. C1 (a 7 um square cap_mim_m3_1) lifts the node ``start`` with the ``vddh`` ramp. While ``start`` is high:
+Both the beta multiplier and ``vlim`` need a start. C1 (a 7 um square cap_mim_m3_1) lifts the node ``start`` when ``arm`` rises, that is when both supplies come up together and whenever ``vdd`` comes up after ``vddh``. While ``start`` is high:
 
 - M10 passes current from the pfet gates to the nfet gates of the master, so the master leaves its zero state.
 - M3 cuts off M2, half of the mirror diode, so every leg carries about four times its current.
 - M27 lets M26 (ten fingers) charge ``vlim``.
 
-M25, a copy of the replica with its drain on ``start``, pulls ``start`` down to ``vref`` once ``vlim`` nears its level. ``start`` then stays there, where M3 is fully on and M10 and M27 are off, and nothing draws current from it. M9, with its gate on ``vdd``, also pulls the pfet gates down while ``vlim`` is more than a threshold below ``vdd``. In operation its VGS is 0.43 V at most (ff, 125 C, with ``vdd`` at 1.98 V and ``vddh`` at 3.0 V), where it passes 3 pA. The ramp of ``vddh`` alone starts the block, so ``vdd`` may come later.
+M25, a copy of the replica with its drain on ``start``, pulls ``start`` down to ``vref`` once ``vlim`` nears its level. ``start`` then stays there, where M3 is fully on and M10 and M27 are off, and nothing draws current from it.
+
+Holding the limiters while vdd is off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``vddh`` can be up while the core domain is off. With ``vlim`` up and ``vdd`` at 0 V, a pin at ``vddh`` would lift its ``inner`` node through the limiter and forward-bias the off gate's pfet drain into its n-well on ``vdd``. The cell therefore holds ``vlim`` at ``vss`` until ``vdd`` is up. The sense is built from ``vddh`` devices and needs no bias, so it works whatever state the master is in.
+
+- M28 (pfet, gate on ``vdd``) pulls ``hold`` up and M30 (nfet, gate on ``vdd``) pulls it down. With ``vdd`` low, M28 sees the whole of ``vddh`` and wins. Once ``vdd`` is up, M30 wins and M28 passes 0.1 to 0.25 uA from ``vddh``.
+- M29 adds to M28 while ``arm`` is low, so ``hold`` snaps both ways and ``arm`` rises with a clean edge even when ``vdd`` ramps over milliseconds.
+- M31 and M32 invert ``hold`` into ``arm``, and M33 clamps ``vlim`` to ``vss`` while ``hold`` is high.
+
+The rising edge of ``arm`` kicks ``start`` through C1, so the release restarts the cell from any state of its capacitors. With ``vdd`` held off, ``arm`` stays low and ``start`` sits near ``vss``, so the master keeps whatever state it had and the legs carry their normal current. A device with its gate on ``vdd`` that pulled the pfet gates down (M9) used to start the cell from ``vdd``. It would have fought the hold, and was removed.
 
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | Device| Model          | W (um) | L (um) | nf | ID (nA) | Set by                                      |
@@ -234,8 +245,6 @@ M25, a copy of the replica with its drain on ``start``, pulls ``start`` down to 
 | M6    | nfet_g5v0d10v5 | 10     | 4      | 10 | 104     | twice M5                                    |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M7, M8| nfet_g5v0d10v5 | 0.42   | 15     | 1  | 104     | triode, about 100 nA                        |
-+-------+----------------+--------+--------+----+---------+---------------------------------------------+
-| M9    | nfet_g5v0d10v5 | 2      | 2      | 1  |         | start-up from ``vdd``                       |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M10   | nfet_g5v0d10v5 | 0.42   | 20     | 1  |         | start-up while ``start`` is high            |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
@@ -271,7 +280,22 @@ M25, a copy of the replica with its drain on ``start``, pulls ``start`` down to 
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M27   | nfet_g5v0d10v5 | 1      | 0.5    | 1  |         | switch of M26 onto ``vlim``                 |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
-| C1    | cap_mim_m3_1   | 7      | 7      |    |         | about 100 fF, lifts ``start`` with ``vddh`` |
+| M28   | pfet_g5v0d10v5 | 0.42   | 20     | 1  |         | ``vdd`` sense pull-up, 0.1 to 0.25 uA       |
+|       |                |        |        |    |         | with ``vdd`` up                             |
++-------+----------------+--------+--------+----+---------+---------------------------------------------+
+| M29   | pfet_g5v0d10v5 | 0.42   | 20     | 1  |         | feedback from ``arm``, as strong as M28     |
++-------+----------------+--------+--------+----+---------+---------------------------------------------+
+| M30   | nfet_g5v0d10v5 | 1      | 1      | 1  |         | ``vdd`` sense pull-down, wins from 0.77 to  |
+|       |                |        |        |    |         | 1.07 V of ``vdd``                           |
++-------+----------------+--------+--------+----+---------+---------------------------------------------+
+| M31,  | pfet, nfet     | 1      | 0.5    | 1  |         | inverter from ``hold`` to ``arm``           |
+| M32   | g5v0d10v5      |        |        |    |         |                                             |
++-------+----------------+--------+--------+----+---------+---------------------------------------------+
+| M33   | nfet_g5v0d10v5 | 1      | 1      | 1  |         | clamp of ``vlim`` while held, against the   |
+|       |                |        |        |    |         | start-up charge of M26                      |
++-------+----------------+--------+--------+----+---------+---------------------------------------------+
+| C1    | cap_mim_m3_1   | 7      | 7      |    |         | about 100 fF, lifts ``start`` when ``arm``  |
+|       |                |        |        |    |         | rises                                       |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 
 Currents are at 27 C with ``vddh`` at 3.3 V.
@@ -279,7 +303,7 @@ Currents are at 27 C with ``vddh`` at 3.3 V.
 Operating points
 ~~~~~~~~~~~~~~~~
 
-The figures below come from ngspice runs with ``core`` and ``tgate`` extracted and the new leaves from their schematics. The start-up time and the on-resistance come from ``bench/start33.sp`` and ``bench/ron33.sp``, and the other figures from design decks that are not kept in the project. ``inner`` is that of an off input at ``vddh`` behind 10 kOhm while channel 0 is selected at 0.3 V, and the start-up time is counted from the end of a 2 us ramp of both supplies.
+The figures below come from ngspice runs with ``core`` and ``tgate`` extracted and the new leaves from their schematics. The start-up time and the on-resistance come from ``bench/startup.sp`` and ``bench/limiter_ron.sp``, and the other figures from design decks that are not kept in the project. ``inner`` is that of an off input at ``vddh`` behind 10 kOhm while channel 0 is selected at 0.3 V, and the start-up time is counted from the end of a 2 us ramp of both supplies.
 
 +----------------------------------------+--------+---------+--------+--------+
 | Figure                                 | tt     | ss_cold | ss_hot | ff_hot |
