@@ -212,4 +212,4 @@ The first sense compared a long nfet with its gate on ``vdd`` against a mirror l
 Release lost on a slow vdd ramp
 -------------------------------
 
-With the start-up kicked only by the edge of ``arm`` and a sense without feedback, a ramp of ``vdd`` over 1 ms raised ``arm`` so slowly that C1 never lifted ``start``, and with the master in its zero state ``vlim`` stayed near 0 V at tt and ss_cold. A second pfet, switched on by ``arm`` low, makes ``hold`` snap, and the same ramp now brings ``vlim`` up at every corner before ``vdd`` reaches 1.62 V.
+With the start-up kicked only by the edge of ``arm`` and a sense without feedback, a ramp of ``vdd`` over 1 ms raised ``arm`` so slowly that C1 never lifted ``start``, and with the master in its zero state ``vlim`` stayed near 0 V at tt and ss_cold. A second pfet, switched on by ``arm`` low, makes ``hold`` snap, and the same ramp now brings ``vlim`` to its level at every corner.
