@@ -17,7 +17,7 @@ vbelow level sink 50m
 rsource source pad 10k
 rsink inner sink 10k
 
-xdut pad inner vlim vddh 0 prot33
+xdut pad inner vlim vddh vdd 0 prot33
 
 .control
 dc vlevel 0.15 0.6 0.01

@@ -4,14 +4,14 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vddh vss
 
 * input protection and limiters
-xprot0 in0 inner0 vlim vddh vss prot33
-xprot1 in1 inner1 vlim vddh vss prot33
-xprot2 in2 inner2 vlim vddh vss prot33
-xprot3 in3 inner3 vlim vddh vss prot33
-xprot4 in4 inner4 vlim vddh vss prot33
-xprot5 in5 inner5 vlim vddh vss prot33
-xprot6 in6 inner6 vlim vddh vss prot33
-xprot7 in7 inner7 vlim vddh vss prot33
+xprot0 in0 inner0 vlim vddh vdd vss prot33
+xprot1 in1 inner1 vlim vddh vdd vss prot33
+xprot2 in2 inner2 vlim vddh vdd vss prot33
+xprot3 in3 inner3 vlim vddh vdd vss prot33
+xprot4 in4 inner4 vlim vddh vdd vss prot33
+xprot5 in5 inner5 vlim vddh vdd vss prot33
+xprot6 in6 inner6 vlim vddh vdd vss prot33
+xprot7 in7 inner7 vlim vddh vdd vss prot33
 
 * limiter gate bias, on in power-down too
 xlimbias vlim vddh vdd vss limbias

@@ -183,7 +183,7 @@ def variant_problems(path):
             problems.append(f"{words[0]} differs from whelkmux")
 
     # eight protection cells on one vlim, and one bias for it
-    wanted = [["xprot%d" % index, "in%d" % index, "inner%d" % index, "vlim", "vddh", "vss", "prot33"]
+    wanted = [["xprot%d" % index, "in%d" % index, "inner%d" % index, "vlim", "vddh", "vdd", "vss", "prot33"]
               for index in range(8)] + [["xlimbias", "vlim", "vddh", "vdd", "vss", "limbias"]]
     for words in wanted:
         if words not in lines:

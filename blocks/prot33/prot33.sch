@@ -18,11 +18,14 @@ sits one replica VGS above the limbias
 reference, so a pad at vddh leaves inner
 0.17 V or more under vdd} 560 -250 0 0 0.25 0.25 {}
 T {wire load} 840 -170 0 0 0.25 0.25 {}
+T {vdd only runs through, for the tgate
+abutted on the right} -340 40 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=inner}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=vlim}
 C {devices/iopin.sym} -300 -80 0 0 {name=p4 lab=vddh}
-C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 80 0 0 0 {name=R1
 W=2.85
 L=7.5
