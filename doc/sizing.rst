@@ -162,15 +162,16 @@ Inputs that tolerate 3.3 V
 
 ``whelkmux33`` takes any input from 0 V to the I/O supply ``vddh`` (3.0 to 3.6 V) and keeps ``mux8``, ``tgate`` and ``core`` as they are. Each input goes through ``prot33`` in place of ``prot``, and one ``limbias`` drives the gates of the eight limiters. ``spice/whelkmux33.spice`` joins the leaves as ``spice/whelkmux.spice`` does, with ``vddh`` as one more port.
 
-+-------------+-----------------------------+--------------------------------------------------------+
-| Cell        | Ports                       | Contents                                               |
-+=============+=============================+========================================================+
-| ``prot33``  | ``pad inner vlim vddh vss`` | series resistor, 5 V clamps to ``vss`` and ``vddh``,   |
-|             |                             | 5 V limiter from the clamps to ``inner``               |
-+-------------+-----------------------------+--------------------------------------------------------+
-| ``limbias`` | ``vlim vddh vdd vss``       | current reference, voltage reference, replica of the   |
-|             |                             | limiter and start-up, all from ``vddh``                |
-+-------------+-----------------------------+--------------------------------------------------------+
++-------------+---------------------------------+--------------------------------------------------------+
+| Cell        | Ports                           | Contents                                               |
++=============+=================================+========================================================+
+| ``prot33``  | ``pad inner vlim vddh vdd vss`` | series resistor, 5 V clamps to ``vss`` and ``vddh``,   |
+|             |                                 | 5 V limiter from the clamps to ``inner``; ``vdd`` only |
+|             |                                 | runs through to the abutted gate                       |
++-------------+---------------------------------+--------------------------------------------------------+
+| ``limbias`` | ``vlim vddh vdd vss``           | current reference, voltage reference, replica of the   |
+|             |                                 | limiter and start-up, all from ``vddh``                |
++-------------+---------------------------------+--------------------------------------------------------+
 
 What changed from prot
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -186,10 +187,10 @@ In ``prot`` the clamps are 1.8 V devices on ``vdd``. An off input at 3.3 V behin
 +--------+----------------+--------+--------+----+------------------------------------------------------+
 | M2     | pfet_g5v0d10v5 | 10     | 0.5    | 2  | off-state leakage, as in ``prot``                    |
 +--------+----------------+--------+--------+----+------------------------------------------------------+
-| M3     | nfet_g5v0d10v5 | 40     | 0.5    | 4  | on-resistance at 0.6 V at ss, 125 C                  |
+| M3     | nfet_g5v0d10v5 | 40     | 0.5    | 8  | on-resistance at 0.6 V at ss, 125 C                  |
 +--------+----------------+--------+--------+----+------------------------------------------------------+
 
-The limiter's width is set by its on-resistance with 0.6 V in at ss and 125 C, where ``vlim`` is lowest against the threshold. At the ``vlim`` of that corner (1.62 V), a 30 um limiter gives about 1.5 kOhm and the 40 um one 1.03 kOhm, against the 2 kOhm that the channel change allows. Each limiter adds 42 fF of gate to ``vlim``.
+The limiter's width is set by its on-resistance with 0.6 V in at ss and 125 C, where ``vlim`` is lowest against the threshold. At the ``vlim`` of that corner (1.62 V), a 30 um limiter gives about 1.5 kOhm and the 40 um one 1.03 kOhm, against the 2 kOhm that the channel change allows. Each limiter adds 42 fF of gate to ``vlim``. The limiter is drawn in eight fingers of 5 um, since four fingers of 10 um do not fit the 10 um height of the channel's rows.
 
 The limiter's gate voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,7 +12,8 @@ strikes are not simulated. W 10 / L 0.5
 in two fingers, as in prot. A pad at
 vddh draws under 10 nA at 125 C} 240 -250 0 0 0.25 0.25 {}
 T {limiter
-W 40 / L 0.5 in four fingers passes
+W 40 / L 0.5 in eight 5 um fingers, to
+fit the layout's 10 um row, passes
 0.6 V with 1.0 kOhm at ss, 125 C. Its gate
 sits one replica VGS above the limbias
 reference, so a pad at vddh leaves inner
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 320 -60 0 1 {name=l11 lab=vddh}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 0 {name=M3
 L=0.5
 W=40
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
