@@ -14,9 +14,9 @@ def load(name):
 
 class LeafCorners(unittest.TestCase):
     def test_leaves_carry_the_locked_corners(self):
-        print("configs: prot, tgate and the macro are judged at the locked corners, parameters included")
+        print("configs: prot, prot33, tgate and the macro are judged at the locked corners, parameters included")
         locked = load("whelkmux.limits.toml")["corner"]
-        for name in ("prot.toml", "tgate.toml", "macro.toml"):
+        for name in ("prot.toml", "prot33.toml", "tgate.toml", "macro.toml"):
             with self.subTest(config=name):
                 self.assertEqual(load(name)["corner"], locked)
 
@@ -29,6 +29,14 @@ class LeafLayouts(unittest.TestCase):
             with self.subTest(cell=name):
                 self.assertEqual(cells[name].get("layout"), f"build/layout/{name}.gds")
                 self.assertEqual(load(f"{name}.toml")["library"]["layout"], f"build/layout/{name}.gds")
+
+    def test_variant_simulates_the_drawn_leaves(self):
+        print("configs: whelkmux33's configuration gives prot33 and tgate their built layouts")
+        cells = {cell["name"]: cell for cell in load("whelkmux33.toml")["cell"]}
+        for name in ("prot33", "tgate"):
+            with self.subTest(cell=name):
+                self.assertEqual(cells[name].get("layout"), f"build/layout/{name}.gds")
+        self.assertEqual(load("prot33.toml")["library"]["layout"], "build/layout/prot33.gds")
 
 
 if __name__ == "__main__":
