@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 
 * Hold vlim 20 mV under the 1.620 V that limbias gives at ss, 125 C with vddh at
-* 3.0 V, its lowest (limiter_ron in the whelkmux33 configuration). The row runs
-* at ss_hot only, since limbias is not in this configuration.
+* 3.0 V, its lowest over vddh there (bench limiter_ron of signoff/whelkmux33.toml,
+* with v(vlim) printed). The row runs at ss_hot only, since limbias is not in this
+* configuration.
 vlim vlim 0 1.60
 
 * The sensor's 10 kOhm drives the pad from 50 mV above the level, and a second 10 kOhm

@@ -581,7 +581,7 @@ The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/
 whelkmux33, inputs up to vddh
 -----------------------------
 
-whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. ``mux8``, ``core`` and every other pin are those of whelkmux. ``prot33`` and ``limbias`` are schematics, and whelkmux33 has no macro yet.
+whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. ``mux8``, ``core`` and every other pin are those of whelkmux. ``prot33`` is drawn and ``limbias`` is a schematic, and whelkmux33 has no macro yet.
 
 .. list-table::
    :header-rows: 1

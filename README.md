@@ -115,7 +115,7 @@ whelkmux33 is the same channel for inputs that may reach the chip's I/O supply. 
  vddh ── limbias
 ```
 
-Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` and `limbias` are not drawn yet, so whelkmux33 has no macro.
+Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` is drawn (below), but `limbias` is not yet, so whelkmux33 has no macro.
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
@@ -141,7 +141,24 @@ The figures below come from `signoff run signoff/whelkmux33.toml` at commit 3cbf
 
 The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples 37 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.017 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept (`doc/failures.rst`), so the row stays in `signoff/pending` for the specification's owner to judge. `make crossings` also ran whelkmux33's shortest benches once, at commit 3cbfd8b with `tgate` and `core` from their schematics, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V, and every other row held there (`doc/crossings33.rst`).
 
-The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, and the `neighbour_shift` row catches it at every corner.
+A second run, at commit 2c0f384 with `prot33` simulated from its extraction, ended the same way, SIGNOFF OPEN with only the stress row open (2.015 V at ff_hot). There `vdd` less `inner` of a pin at `vddh` is 158.6 mV or more (ss_cold), and the limiter's on-resistance is 1.05 kOhm at ss_hot.
+
+The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, in the schematic and in the layout's gate table together, so that LVS still matches. The `neighbour_shift` row catches it at tt, ss_hot and ff_hot (492 mV at ff_hot). At ss_cold, where the off gate's pfet has its highest threshold, `inner` sits 0.40 V above `vdd` but the shift is only 0.10 mV, so only the `inner_headroom` row would see it there.
+
+### Layout of prot33
+
+`layout/prot33.tcl` draws `prot33` in 31.7 um by 10.0 um (317 um2), in the row of `prot` and `tgate`. `vss` runs along the bottom edge and `vdd` along the top on metal1 and metal2 across the full width, and `pad` and `inner` leave on metal2 at 5.0 um on the left and right edges, so a `tgate` abutted on the right takes its `a`, `vdd` and `vss` from the cell. From left to right the cell holds the series resistor, the nfet clamp, the pfet clamp in its own n-well on `vddh`, and the limiter in eight fingers of 5 um. Each 5 V device sits in its own guard ring, the limiter's ring stays 1.2 um inside the right edge to keep the thick-oxide area clear of the abutted gate's n-well, and nothing is drawn above metal2.
+
+`vddh` and `vlim` land on metal2 pads of 0.8 um at a height of 7.4 um. The macro reaches them, and its supply straps reach the rails, at these positions.
+
+| Net | x (um) | Reached by |
+|---|---|---|
+| `vss` | 4.0 | a metal4 strap, with via2 and via3 on the rail (suggested) |
+| `vdd` | 8.0 | a metal4 strap, with via2 and via3 on the rail (suggested) |
+| `vddh` | 19.77 | a metal4 strap 1.6 um wide, with via2 and via3 on its pad |
+| `vlim` | 28.02 | a vertical metal3 wire, with a via2 on its pad |
+
+`signoff run signoff/prot33.toml` at commit 2c0f384 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 4 devices and 6 ports matched in LVS, and 27.5 fF of wiring. Its row holds the limiter's on-resistance from 0.15 to 0.6 V at ss_hot to at most 2 kOhm, with `vlim` held by the bench (`bench/prot33_ron.sp`) at 1.60 V, 20 mV under the 1.620 V that `limbias` gives there. The figure is 1.22 kOhm.
 
 ### Outside the input range
 
@@ -177,7 +194,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot` and `tgate` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macro `whelkmux` from them, with its LEF in `build/lef/whelkmux.lef`. After a change to the macro, copy that LEF over `lef/whelkmux.lef` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` (the macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate` and `prot33` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macro `whelkmux` from them, with its LEF in `build/lef/whelkmux.lef`. After a change to the macro, copy that LEF over `lef/whelkmux.lef` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` (the macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
@@ -191,10 +208,10 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
 | `model/` | the channel model and its command bench, with its own decks |
-| `layout/` | `core.tcl`, `prot.tcl` and `tgate.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` places them into the macro and draws the wires between them; `png.py` draws the pictures |
+| `layout/` | `core.tcl`, `prot.tcl`, `tgate.tcl` and `prot33.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` places them into the macro and draws the wires between them; `png.py` draws the pictures |
 | `lef/` | the macro's LEF, generated by `make layout` |
 | `crossings/` | the crossings' configurations of both variants and the 200-sample configuration, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
-| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro and whelkmux33, and the pending list |
+| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro, whelkmux33 and `prot33`, and the pending list |
 | `doc/` | datasheet, sizing note, channel model note, crossings and mismatch tables, design review table, design failures, the layout picture, and the plots with their generator in `doc/plots/` |
 | `tests/` | the project's own tests and their cases |
 
