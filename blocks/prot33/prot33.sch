@@ -12,17 +12,21 @@ strikes are not simulated. W 10 / L 0.5
 in two fingers, as in prot. A pad at
 vddh draws under 10 nA at 125 C} 240 -250 0 0 0.25 0.25 {}
 T {limiter
-W 40 / L 0.5 in four fingers passes
+W 40 / L 0.5 in eight 5 um fingers, to
+fit the layout's 10 um row, passes
 0.6 V with 1.0 kOhm at ss, 125 C. Its gate
 sits one replica VGS above the limbias
 reference, so a pad at vddh leaves inner
 0.17 V or more under vdd} 560 -250 0 0 0.25 0.25 {}
 T {wire load} 840 -170 0 0 0.25 0.25 {}
+T {vdd only runs through, for the tgate
+abutted on the right} -340 40 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=pad}
 C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=inner}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=vlim}
 C {devices/iopin.sym} -300 -80 0 0 {name=p4 lab=vddh}
-C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 80 0 0 0 {name=R1
 W=2.85
 L=7.5
@@ -72,7 +76,7 @@ C {devices/lab_pin.sym} 320 -60 0 1 {name=l11 lab=vddh}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 0 0 0 {name=M3
 L=0.5
 W=40
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
