@@ -19,7 +19,65 @@ proc mag_ports {path} {
     return $ports
 }
 
-# Note a leaf's bounding box and ports, from its own run folder
+# Read one layer's rectangles of a saved cell and of the cells that it places, in um
+# in the cell's own frame. A subcell is looked for beside the cell, then on its use path.
+proc mag_layer {path layer} {
+    global PDKPATH
+    set scale 0.01
+    set current ""
+    set rects {}
+    set children {}
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale 1 2} $line]} {
+            set scale 0.005
+        } elseif {[regexp {^<< (\S+) >>} $line -> current]} {
+        } elseif {[regexp {^use (\S+)\s+\S+\s*(\S*)} $line -> child where]} {
+            set current ""
+        } elseif {[regexp {^array } $line]} {
+            close $handle
+            error "$path places an array, which mag_layer does not read"
+        } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d e f]} {
+            lappend children [list $child $where $a $b [expr {$c * $scale}] $d $e [expr {$f * $scale}]]
+        } elseif {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $handle
+
+    # add each subcell's rectangles, turned and moved by its transform
+    set folder [file dirname $path]
+    foreach use $children {
+        lassign $use child where a b c d e f
+        set candidates [list [file join $folder $child.mag]]
+        if {$where ne ""} {
+            set where [string map [list {$PDKPATH} $PDKPATH] $where]
+            lappend candidates [file join $folder $where $child.mag]
+        }
+        set found ""
+        foreach candidate $candidates {
+            if {[file exists $candidate]} {
+                set found $candidate
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "$path places $child, whose .mag is not in [join $candidates { or }]"
+        }
+        foreach rect [mag_layer $found $layer] {
+            lassign $rect x1 y1 x2 y2
+            set xa [expr {$a * $x1 + $b * $y1 + $c}]
+            set ya [expr {$d * $x1 + $e * $y1 + $f}]
+            set xb [expr {$a * $x2 + $b * $y2 + $c}]
+            set yb [expr {$d * $x2 + $e * $y2 + $f}]
+            lappend rects [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+                [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+        }
+    }
+    return $rects
+}
+
+# Note a leaf's bounding box, ports and metal4, from its own run folder
 proc read_leaf {name} {
     global leaf
     addpath ../$name
@@ -27,6 +85,7 @@ proc read_leaf {name} {
     select top cell
     set leaf($name,bbox) [lmap value [box values] {expr {$value * 0.005}}]
     set leaf($name,ports) [mag_ports ../$name/$name.mag]
+    set leaf($name,metal4) [mag_layer ../$name/$name.mag metal4]
 }
 
 # A leaf's port, placed with its bounding box's lower left at (x, y)
@@ -46,11 +105,34 @@ proc leaf_size {name} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# Place a leaf with its bounding box's lower left at (x, y)
+# Place a leaf with its bounding box's lower left at (x, y), and note its metal4 in the
+# macro's frame
 proc place_leaf {instance name x y} {
-    global leaf
+    global leaf placed leaf_metal4
     lassign $leaf($name,bbox) bx1 by1
     place $instance $name [expr {$x - $bx1}] [expr {$y - $by1}]
+    lassign $placed($instance) - ox oy
+    foreach rect $leaf($name,metal4) {
+        lassign $rect x1 y1 x2 y2
+        lappend leaf_metal4 [list $instance [expr {$ox + $x1}] [expr {$oy + $y1}] \
+            [expr {$ox + $x2}] [expr {$oy + $y2}]]
+    }
+}
+
+# Stop if the macro's own metal4 from (x1, y1) to (x2, y2) would cross or crowd the
+# metal4 of a placed leaf, such as a MIM capacitor's top plate
+proc clear_of_metal4 {what x1 y1 x2 y2} {
+    global leaf_metal4
+    if {![info exists leaf_metal4]} {
+        return
+    }
+    set space 0.3
+    foreach rect $leaf_metal4 {
+        lassign $rect instance a b c d
+        if {$a < $x2 + $space && $c > $x1 - $space && $b < $y2 + $space && $d > $y1 - $space} {
+            error "$what would cross the metal4 of $instance at [format {%.2f %.2f %.2f %.2f} $a $b $c $d] um"
+        }
+    }
 }
 
 # Via stack from metal2 up to metal4
@@ -164,6 +246,8 @@ proc core_wires {core_x core_y width trunk_x trunk_stops inn_x ibias_x} {
 # A metal4 strap of `net` at x over the macro's full height, with a pin at each end
 proc strap {net x height} {
     global plan
+    set half [expr {$plan(strap) / 2}]
+    clear_of_metal4 "the $net strap at x = [format %.2f $x] um" [expr {$x - $half}] 0 [expr {$x + $half}] $height
     vwire $x 0 $height metal4 $plan(strap)
     port_label $net metal4 $x 0.4
     port_label $net metal4 $x [expr {$height - 0.4}]
