@@ -14,9 +14,9 @@ def load(name):
 
 class LeafCorners(unittest.TestCase):
     def test_leaves_carry_the_locked_corners(self):
-        print("configs: prot, prot33, tgate and the macro are judged at the locked corners, parameters included")
+        print("configs: prot, prot33, tgate and both macros are judged at the locked corners, parameters included")
         locked = load("whelkmux.limits.toml")["corner"]
-        for name in ("prot.toml", "prot33.toml", "tgate.toml", "macro.toml"):
+        for name in ("prot.toml", "prot33.toml", "tgate.toml", "macro.toml", "macro33.toml"):
             with self.subTest(config=name):
                 self.assertEqual(load(name)["corner"], locked)
 

@@ -153,16 +153,18 @@ class WireLoads(unittest.TestCase):
             self.assertTrue(os.path.isfile(path), f"{path} is not built")
             self.assertNotIn(node, capacitors(path, cell), cell)
 
-    def test_macro_lvs_view_leaves_them_out(self):
-        print("netlists: the macro's LVS view has no wire_loads and no ideal capacitor")
-        path = os.path.join(ROOT, "build", "lvs", "whelkmux.spice")
-        self.assertTrue(os.path.isfile(path), f"{path} is not built")
-        cells = subcircuits(path)
-        self.assertIn("whelkmux", cells)
-        self.assertNotIn("wire_loads", cells)
-        for name in cells:
-            self.assertEqual(capacitors(path, name), {}, name)
-            self.assertFalse(any(line.split()[-1].lower() == "wire_loads" for line in cells[name]["lines"]))
+    def test_macro_lvs_views_leave_them_out(self):
+        for macro in ("whelkmux", "whelkmux33"):
+            print(f"netlists: {macro}'s LVS view has no wire_loads and no ideal capacitor")
+            path = os.path.join(ROOT, "build", "lvs", f"{macro}.spice")
+            self.assertTrue(os.path.isfile(path), f"{path} is not built")
+            cells = subcircuits(path)
+            self.assertIn(macro, cells)
+            self.assertNotIn("wire_loads", cells)
+            for name in cells:
+                with self.subTest(macro=macro, cell=name):
+                    self.assertEqual(capacitors(path, name), {})
+                    self.assertFalse(any(line.split()[-1].lower() == "wire_loads" for line in cells[name]["lines"]))
 
 
 def variant_problems(path):
