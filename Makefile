@@ -106,11 +106,11 @@ clean:
 # cell layouts
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
-DRAWN := core prot tgate prot33 limbias whelkmux whelkmux33
-MACROS := whelkmux whelkmux33
+DRAWN := core prot tgate prot33 whelkmux
 
 .PHONY: layout layout-png
-layout: $(DRAWN:%=build/layout/%.gds) $(MACROS:%=build/lef/%.lef)
+MACROS := whelkmux whelkmux33
+layout: $(DRAWN:%=build/layout/%.gds) $(MACROS:%=build/layout/%.gds) $(MACROS:%=build/lef/%.lef)
 
 # each macro places the drawn leaves from their folders
 build/layout/whelkmux.gds: layout/macro.tcl build/layout/core.gds build/layout/prot.gds build/layout/tgate.gds
