@@ -21,8 +21,7 @@ array set plan {
     feed_width  0.6
 }
 
-# The row pair of vss and vdd straps lies over prot33's series resistor, 4 um from
-# its left edge, where its rails are clear of the vddh and vlim pads
+# Row pair of vss and vdd straps, from prot33's left edge, over its series resistor
 set rows_vss 4.0
 
 drc off
@@ -84,8 +83,7 @@ set width [expr {$core_x + $core_width + 0.5}]
 set height [expr {max($rows_top, $feeds_top) + $plan(edge)}]
 core_wires $core_x $core_y $width $trunk_x $trunk_stops $inn_x $ibias_x
 
-# Supplies: vdd and vss as in whelkmux, on metal4 straps in a pair of columns over
-# prot33 and a pair beside the core, clear of the metal4 in core and limbias
+# Run vdd and vss as in whelkmux, in a pair of straps over prot33 and a pair beside the core
 channel_supplies prot33 $prot_x $tgate_right [expr {$prot_x + $rows_vss}] $strap_vss_x \
     $core_x $core_y $height
 
