@@ -581,7 +581,12 @@ The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/
 whelkmux33, inputs up to vddh
 -----------------------------
 
-whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. ``mux8``, ``core`` and every other pin are those of whelkmux. ``prot33`` is drawn and ``limbias`` is a schematic, and whelkmux33 has no macro yet.
+whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. ``mux8``, ``core`` and every other pin are those of whelkmux.
+
+whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with its LEF (``lef/whelkmux33.lef``), shown below. The rows of ``prot33`` and ``tgate`` lie on the left and ``core`` on the right, with ``limbias`` above it. Every pin of whelkmux leaves on the same edge as in whelkmux, and ``vddh`` runs on a metal4 column of its own with a pin at each end. Metal5 is free for the chip's power grid.
+
+.. image:: layout33.png
+   :width: 60 %
 
 .. list-table::
    :header-rows: 1

@@ -115,7 +115,7 @@ whelkmux33 is the same channel for inputs that may reach the chip's I/O supply. 
  vddh ── limbias
 ```
 
-Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` is drawn (below), but `limbias` is not yet, so whelkmux33 has no macro.
+Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` and `limbias` are drawn, and whelkmux33 is one macro (below).
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
@@ -153,12 +153,32 @@ The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's g
 
 | Net | x (um) | Reached by |
 |---|---|---|
-| `vss` | 4.0 | a metal4 strap, with via2 and via3 on the rail (suggested) |
-| `vdd` | 8.0 | a metal4 strap, with via2 and via3 on the rail (suggested) |
+| `vss` | 4.0 | a metal4 strap, with via2 and via3 on the rail |
+| `vdd` | 8.0 | a metal4 strap, with via2 and via3 on the rail |
 | `vddh` | 19.77 | a metal4 strap 1.6 um wide, with via2 and via3 on its pad |
 | `vlim` | 28.02 | a vertical metal3 wire, with a via2 on its pad |
 
 `signoff run signoff/prot33.toml` at commit 2c0f384 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 4 devices and 6 ports matched in LVS, and 27.5 fF of wiring. Its row holds the limiter's on-resistance from 0.15 to 0.6 V at ss_hot to at most 2 kOhm, with `vlim` held by the bench (`bench/prot33_ron.sp`) at 1.60 V, 20 mV under the 1.620 V that `limbias` gives there. The figure is 1.22 kOhm.
+
+### Layout of the macro
+
+whelkmux33 is one macro, `whelkmux33`, 137.3 um by 119.9 um (16465 um2, `doc/layout33.png`). `layout/whelkmux33.tcl` builds it from the procedures of `layout/macro.tcl`, as `layout/whelkmux.tcl` builds whelkmux: eight rows of `prot33` with `tgate` abutted on its right at an 11.0 um pitch, the `sel` tracks, the muxout trunk, and `core` beside the rows with its wires and pins as in whelkmux. `limbias` is placed above the core, 2.5 um clear of it for the spacing of the 5 V n-wells, and takes its pins from its own top edge. The sel and en tracks still reach the bottom edge, and `in0` to `in7` leave on the left edge, `out` (metal3, 2 um wide) and `ibias` on the right.
+
+| Net | Route |
+|---|---|
+| `vddh` | a metal4 strap 1.6 um wide over the `prot33` column, with via2 and via3 on every row's `vddh` pad and a pin at both ends |
+| `vlim` | a metal3 trunk over the eight `vlim` pads with a via2 on each, which rises past the rows and drops onto the `vlim` pin of `limbias` |
+| `vdd`, `vss` | metal4 straps as in whelkmux, one pair over the `prot33` column at 4.0 and 8.0 um from its left edge with taps on every row's rails, and one pair beside the core, each with a pin at both ends |
+
+The supplies of `limbias` come from the straps on metal3 feeds that run above it and drop onto its landings on metal4. `vlim` runs lowest of the feeds, so that neither its trunk nor its drop meets another feed on metal3. No metal4 of the macro may cross the metal4 of a leaf (Cc's top plate and the run from Rz in `core`, the top plate of C1 and its routes in `limbias`). `layout/macro.tcl` reads each placed leaf's metal4 from its .mag, subcells included, and stops with an error if a strap or a drop would come within 0.3 um of it. The check is made in the shared strap procedure, so whelkmux's straps are checked as well. Metal5 is left to the chip's grid. Magic writes the LEF (`lef write -hide`) into `lef/whelkmux33.lef`, which `[[rebuilt]]` compares with the built one.
+
+`signoff/macro33.toml` compares the flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), checks the LEF and runs one row on the extracted macro at the four corners. `signoff run signoff/macro33.toml` at commit 7124457 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 117 devices and 22 ports matched in LVS, and 1345 fF of wiring.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Selected channel's shift, one off input at 3.3 V behind 10 kOhm, extracted macro | at most 1 mV | 0.0003 uV | under 0.0001 uV | 0.28 uV | 0.23 uV |
+
+In the same run the off input's `inner` node stayed 162 mV or more under `vdd` (ss_cold). The planted fault `tests/faults/vlim_on_vddh.patch` takes row 5's limiter tap from the `vddh` pad and joins it to the `vlim` trunk, and LVS reports `vlim` merged into `vddh` with row 5's limiter gate left open.
 
 ### Outside the input range
 
@@ -194,25 +214,25 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate` and `prot33` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macro `whelkmux` from them, with its LEF in `build/lef/whelkmux.lef`. After a change to the macro, copy that LEF over `lef/whelkmux.lef` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` (the macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate`, `prot33` and `limbias` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macros `whelkmux` and `whelkmux33` from them, with their LEFs in `build/lef/`. After a change to a macro or to one of its leaves, copy its LEF over the one in `lef/` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` and `doc/layout33.png` (each macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `blocks/CELL/CELL.sch` | leaf schematics: `prot`, `tgate`, `ota`, `bias`, `precharge`, and whelkmux33's `prot33` and `limbias` |
-| `spice/` | hand-written levels above the leaves: `mux8`, `core`, `whelkmux`, `whelkmux33`, `channel` and `channel33` (each variant in the benches' port list), and `wire_loads`, the estimated loads of the wires between the leaves, which the benches include and the macro's LVS view leaves out |
+| `spice/` | hand-written levels above the leaves: `mux8`, `core`, `whelkmux`, `whelkmux33`, `channel` and `channel33` (each variant in the benches' port list), and `wire_loads`, the estimated loads of the wires between the leaves, which the benches include and the macros' LVS views leave out |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow, its driver and its timing script |
 | `bench/` | ngspice decks, one for each transistor row, their fixtures and `measure.py`, and the stress deck |
 | `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
 | `model/` | the channel model and its command bench, with its own decks |
-| `layout/` | `core.tcl`, `prot.tcl`, `tgate.tcl` and `prot33.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` places them into the macro and draws the wires between them; `png.py` draws the pictures |
-| `lef/` | the macro's LEF, generated by `make layout` |
+| `layout/` | `core.tcl`, `prot.tcl`, `tgate.tcl` and `prot33.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` and `whelkmux33.tcl` place them into the two macros and draw the wires between them, with the procedures that the macros share in `macro.tcl`; `png.py` draws the pictures |
+| `lef/` | the macros' LEFs, generated by `make layout` |
 | `crossings/` | the crossings' configurations of both variants and the 200-sample configuration, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
-| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro, whelkmux33 and `prot33`, and the pending list |
-| `doc/` | datasheet, sizing note, channel model note, crossings and mismatch tables, design review table, design failures, the layout picture, and the plots with their generator in `doc/plots/` |
+| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro, whelkmux33, `prot33` and whelkmux33's macro, and the pending list |
+| `doc/` | datasheet, sizing note, channel model note, crossings and mismatch tables, design review table, design failures, the layout pictures, and the plots with their generator in `doc/plots/` |
 | `tests/` | the project's own tests and their cases |
 
 Decks never include `spice/core.spice`. `core`, `prot` and `tgate` are listed cells with layouts, so signoff supplies their extractions to every bench of `signoff/whelkmux.toml`; `spice/core.spice` joins the leaves for LVS. The planted faults are patches in `tests/faults/`, each applied by `signoff run` to a copy and each a slip that a designer could make.
@@ -224,3 +244,4 @@ Decks never include `spice/core.spice`. `core`, `prot` and `tgate` are listed ce
 | `mirror_output_narrow.patch` | the mirror's M4 at 27 um against the 30 um of M3, in the schematic and the layout's size table | `model_budget` at every corner |
 | `seq_no_break.patch` | the sequencer's break cycle dropped | `logic_bench` |
 | `sel_tracks_crossed.patch` | the macro's `sel` tracks of rows 3 and 4 swapped, so that row 3's jog shorts `sel3` to `sel4` | LVS in `signoff/macro.toml` |
+| `vlim_on_vddh.patch` | whelkmux33's `vlim` tap of row 5 taken from the `vddh` pad, which shorts `vlim` to `vddh` | LVS in `signoff/macro33.toml` |
