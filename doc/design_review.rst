@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the last seven. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the next seven, and a review of the plan for the variant's supply sequencing and its macro added the last five. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +95,23 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - moderate
      - The input range is 0 V to ``vddh``, no pin is driven while ``vddh`` is off, and the datasheet states both cases from one run each.
      - ``pin_current`` row of ``signoff/whelkmux33.toml`` with the pin at ``vddh`` at every corner, and the runs that the datasheet names.
+   * - With ``vddh`` up and ``vdd`` held at 0 V, ``limbias`` made ``vlim`` from ``vddh`` alone, so every limiter stayed on, a pin at ``vddh`` lifted its ``inner`` node to 0.69 to 0.98 V, and the off gate's pfet drain forward-biased into its n-well on the unpowered ``vdd``. Two pins pushed 57 to 144 uA into ``vdd``, and all eight 729 uA at ff_hot.
+     - serious
+     - A vdd sense of ``vddh`` devices in ``limbias``, which needs no bias, clamps ``vlim`` to ``vss`` while ``vdd`` is low and releases it once ``vdd`` is up.
+     - ``vdd_off_current``, ``sense_release`` and ``sense_hold`` rows of ``signoff/whelkmux33.toml`` at every corner (``bench/vdd_off.sp``).
+   * - Holding ``vlim`` at ``vss`` stops the start-up, which the ``vddh`` ramp kicked through a capacitor whose charge leaks away within milliseconds at 125 C. Released from ``vss`` with the start-up node at 0 V, ``vlim`` took 34.7 us at tt and more than 55 us at ss_cold to come within 10 mV.
+     - serious
+     - The release itself kicks the start-up: C1 now couples the rising edge of the sense's output into the start-up node, so the restart needs no stored charge.
+     - ``release_startup`` row of ``signoff/whelkmux33.toml`` at every corner (``bench/release.sp``, the start-up node discharged by an initial condition), the ``limbias_release`` row of ``signoff/limbias.toml`` on the drawn cell, and the ``limbias_startup`` row with both supplies ramped together.
+   * - A ``prot33`` drawn with the shared rail procedure would put ``vddh`` on the rail that the abutted ``tgate`` takes as ``vdd``, so every abutment and row tap would join ``vddh`` to ``vdd``. A metal4 strap over ``limbias`` would also short a supply to its start-up capacitor's top plate.
+     - moderate
+     - ``prot33`` carries ``vdd`` and ``vss`` rails through for its ``tgate`` and keeps ``vddh`` on a track of its own, away from its right edge and the ``tgate``'s n-well. The macro script stops with an error if a strap would cross any cell's metal4.
+     - DRC and LVS of ``signoff/prot33.toml`` and ``signoff/macro33.toml``.
+   * - Once ``prot33`` is drawn, the planted limiter fault in ``prot33.sch`` alone no longer reaches any bench, because every bench simulates the extraction.
+     - moderate
+     - The fault makes the same slip in ``layout/prot33.tcl`` and rebuilds the netlists and the layout, so LVS still matches and the extraction carries it.
+     - The fault entry of ``signoff/whelkmux33.toml``, caught by ``neighbour_shift`` on the extracted ``prot33``.
+   * - An off input below ground turns on its gate's nfet, whose gate is at 0 V: at -0.3 V the selected channel moved by 1.17 mV at ff_hot.
+     - minor
+     - The input range stays 0 V to ``vddh``, and the datasheet gives the lowest level of an off input that keeps the selected channel within 1 mV at ff_hot, for both variants.
+     - ``quiet_from_v`` of the neighbour bench in the runs of ``signoff/whelkmux.toml`` and ``signoff/whelkmux33.toml`` that the datasheet names.
