@@ -194,7 +194,7 @@ The limiter's width is set by its on-resistance with 0.6 V in at ss and 125 C, w
 The limiter's gate voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``vlim`` is the gate voltage of a replica of the limiter (M24, 40/0.5 um in four fingers, body on ``vss``) that carries 20 nA with its source on a reference ``vref``. In a fault the limiter carries only the leakage at ``inner``, 0.16 to 1.2 nA at 125 C, so ``inner`` settles a few subthreshold slopes above ``vref``. ``vlim`` must lie between two bounds. With the 40 um limiter, the on-resistance at ss and 125 C reaches 2 kOhm at a ``vlim`` of about 1.57 V, and ``inner`` of a pin at ``vddh`` reaches ``vdd`` at ss and -40 C at about 2.2 V. The replica's own gate voltage falls by about 0.4 V from -40 C to 125 C, so ``vref`` must stay nearly flat over temperature for ``vlim`` to fit.
+``vlim`` is the gate voltage of a replica of the limiter (M24, 40/0.5 um in eight fingers of 5 um, drawn as a unit of the limiter, body on ``vss``) that carries 20 nA with its source on a reference ``vref``. In a fault the limiter carries only the leakage at ``inner``, 0.16 to 1.2 nA at 125 C, so ``inner`` settles a few subthreshold slopes above ``vref``. ``vlim`` must lie between two bounds. With the 40 um limiter, the on-resistance at ss and 125 C reaches 2 kOhm at a ``vlim`` of about 1.57 V, and ``inner`` of a pin at ``vddh`` reaches ``vdd`` at ss and -40 C at about 2.2 V. The replica's own gate voltage falls by about 0.4 V from -40 C to 125 C, so ``vref`` must stay nearly flat over temperature for ``vlim`` to fit.
 
 ``vref`` is not taken from ``vdd``. With ``inner`` exactly at ``vdd`` the off gate's pfet still passes 219 nA into ``muxout`` at ff and 125 C, so any replica referred to ``vdd`` moves the selected channel by millivolts there. A stack of diodes is no better: the VGS of a 5 V nfet at 1 nA runs from 0.83 V at ss and -40 C to 0.49 V at ff and 125 C, so two of them move by more than the width of the window.
 
@@ -263,9 +263,9 @@ M25, a copy of the replica with its drain on ``start``, pulls ``start`` down to 
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M23   | pfet_g5v0d10v5 | 1      | 4      | 2  | 20      | replica leg, two fingers                    |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
-| M24   | nfet_g5v0d10v5 | 40     | 0.5    | 4  | 20      | replica of the limiter                      |
+| M24   | nfet_g5v0d10v5 | 40     | 0.5    | 8  | 20      | replica of the limiter                      |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
-| M25   | nfet_g5v0d10v5 | 40     | 0.5    | 4  |         | copy of the replica, ends the start         |
+| M25   | nfet_g5v0d10v5 | 40     | 0.5    | 8  |         | copy of the replica, ends the start         |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M26   | pfet_g5v0d10v5 | 5      | 4      | 10 |         | start-up charge of ``vlim``, ten fingers    |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+

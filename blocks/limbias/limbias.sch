@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 2220 -1000 0 1 {name=l95 lab=vddh}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -700 0 0 {name=M24
 L=0.5
 W=40
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -468,7 +468,7 @@ C {devices/lab_pin.sym} 2400 -1120 0 1 {name=l101 lab=arm}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -700 0 0 {name=M25
 L=0.5
 W=40
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
