@@ -99,7 +99,7 @@ clean:
 # cell layouts
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
-DRAWN := core prot tgate whelkmux
+DRAWN := core prot tgate limbias whelkmux
 
 .PHONY: layout layout-png
 layout: $(DRAWN:%=build/layout/%.gds) build/lef/whelkmux.lef
