@@ -31,5 +31,17 @@ class LeafLayouts(unittest.TestCase):
                 self.assertEqual(load(f"{name}.toml")["library"]["layout"], f"build/layout/{name}.gds")
 
 
+class VariantLayouts(unittest.TestCase):
+    def test_variant_simulates_the_drawn_limbias(self):
+        print("configs: whelkmux33's configuration gives limbias its built layout")
+        cells = {cell["name"]: cell for cell in load("whelkmux33.toml")["cell"]}
+        self.assertEqual(cells["limbias"].get("layout"), "build/layout/limbias.gds")
+        self.assertEqual(load("limbias.toml")["library"]["layout"], "build/layout/limbias.gds")
+
+    def test_limbias_carries_the_locked_corners(self):
+        print("configs: limbias is judged at the locked corners, parameters included")
+        self.assertEqual(load("limbias.toml")["corner"], load("whelkmux.limits.toml")["corner"])
+
+
 if __name__ == "__main__":
     unittest.main()
