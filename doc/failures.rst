@@ -198,3 +198,23 @@ Stress on the 1.8 V devices at ff_hot
 -------------------------------------
 
 The stress row of ``whelkmux33`` reads 2.017 V at ff_hot against 1.98 V. At ff_hot ``vdd`` is 1.98 V, so every device between the rails already sits at the limit. When channel 0's input falls back from ``vddh`` to 0.3 V in 1 ns, ``muxout`` falls by 1.07 V, and the off gate of channel 3, whose input is at 0 V, couples 37 mV of undershoot into its ``inner`` node, which puts 2.017 V across that gate's pfet. Three attempts were simulated and none was kept. 200 fF on each ``inner`` node gave 1.995 V, 1 pF gave 1.984 V and slowed the channel change at ss_hot from 0.225 to 0.231 us, and a 5 kOhm series resistor in place of 1 kOhm gave 2.016 V. The undershoot shrinks with the capacitance on ``inner`` but never vanishes, so the row stays in ``signoff/pending`` with its figure.
+
+Generator cells of one name
+---------------------------
+
+Magic's device generator names each cell after a hash of its parameter values alone. While ``limbias`` was drawn, a pfet_g5v0d10v5 of 5/0.5 um in one finger and one of 2/0.5 um in two fingers got the same name, so the second device was drawn into the first one's cell. ``layout/limbias.tcl`` now works out each name before it asks for the cell, and writes the width with one more digit when two different devices would share a name.
+
+Metal3 beside the MIM capacitor
+-------------------------------
+
+The first drawing of ``limbias`` joined the ``arm`` bus to C1's bottom plate on metal3 and ran the ``start`` bus 1.05 um from the capacitor. Metal3 other than the bottom plate must keep 1.34 um from the capacitor layer (capm.11), so both failed Magic's rules. Buses that reach C1's height now keep 1.64 um from it, and ``arm`` comes down on metal4 onto the strap that the cap cell has on its bottom plate.
+
+High-voltage wells on one net
+-----------------------------
+
+Two rows of pfets on ``vddh`` 0.5 um apart failed hvnwell.8 and hvi.5, because separate high-voltage wells need 2.0 um between them even on one net. Wells on one net that lie closer than that are now merged by n-well drawn between them.
+
+Wiring on the start-up node
+---------------------------
+
+In the first drawing of ``limbias``, ``start`` ran from M3 near the top of the cell down to M25 and C1 at the bottom, and the extraction put 24 fF on it besides its coupling to ``arm``. C1's kick then lifted ``start`` to 2.2 V rather than 2.76 V at tt. That leaves M3 partly on, so the mirror does not step up, and ``vlim`` took 12.3 us to settle after ``vdd`` came up, against 3.4 us from the schematic (17.2 against 9.2 us at ss_cold). M3, M10 and M27 now share the row next to M25 and C1, which saves 5 fF and gives 11.6 us at tt and 16.7 us at ss_cold, within the release row's 20 us. Most of the remaining 19 fF lies in the devices' own layout, chiefly the poly head of M10's 20 um gate and the coupling between M25's interleaved strips, so the drawn cell keeps the smaller margin. On the same extraction a 9 um square C1 would give 13.3 us at ss_cold.
