@@ -115,7 +115,7 @@ whelkmux33 is the same channel for inputs that may reach the chip's I/O supply. 
  vddh ── limbias
 ```
 
-Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` and `limbias` are not drawn yet, so whelkmux33 has no macro.
+Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `limbias` is drawn (see its layout below), but `prot33` is not drawn yet, so whelkmux33 has no macro.
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
@@ -142,6 +142,27 @@ The figures below come from `signoff run signoff/whelkmux33.toml` at commit 3cbf
 The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples 37 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.017 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept (`doc/failures.rst`), so the row stays in `signoff/pending` for the specification's owner to judge. `make crossings` also ran whelkmux33's shortest benches once, at commit 3cbfd8b with `tgate` and `core` from their schematics, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V, and every other row held there (`doc/crossings33.rst`).
 
 The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, and the `neighbour_shift` row catches it at every corner.
+
+### Layout of limbias
+
+`layout/limbias.tcl` draws `limbias` in Magic from its own size table, 54.23 um by 45.34 um (2459 um2). Every device is a 5 V device from the kit's generator in its own guard ring. The pfets on `vddh` merge their n-wells, and M13, M14, M17, M18, M19 and M22 each sit in a well on their own source, 2.0 um from any other well. M24 and M25 are units of `prot33`'s limiter, eight 5 um fingers from the same generator call, and M3, M14, M18 and M22 are folded into fingers of their row's height, which LVS merges back. Nine rows of the other devices share routing channels, and the bottom row of 5 um fingers is joined by metal2 lines across its strips. Q1 is the kit's pnp_05v5_W3p40L3p40 cell, and C1 lies over it at the bottom right. Nothing is drawn on metal5.
+
+The pins lie on metal3 at the top edge. A macro taps the supplies from metal4 straps 1.6 um wide through a via stack onto their landings, and runs `vlim` to the limiters on metal3. The straps must not cross C1's metal4, which lies within x = 43.30 to 54.07 um and y = 0.26 to 9.34 um with the routes of `start` and `arm`. The top plate itself covers x = 45.37 to 52.37 um and y = 0.40 to 7.40 um.
+
+| Pin | Rectangle on metal3, x1 y1 x2 y2 (um) |
+|---|---|
+| `vss` | 22.20 43.74 23.80 45.34 |
+| `vddh` | 25.20 43.74 26.80 45.34 |
+| `vlim` | 33.70 44.74 34.30 45.34 |
+| `vdd` | 40.70 43.74 42.30 45.34 |
+
+`signoff/limbias.toml` signs the cell off on its own, with no DRC error in the kit's KLayout deck or in Magic, a unique LVS match of 32 MOSFETs, Q1 and C1, 462 fF of wiring, and one row. Its deck, `bench/limbias_release.sp`, holds `vdd` at 0 V for 10 us with `vddh` on, brings it into its range at 12 us, and loads `vlim` with eight limiter gates.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `vlim` within 10 mV after `vdd` reaches its range | at most 20 us | 11.6 us | 16.7 us | 12.8 us | 3.42 us |
+
+These figures come from `signoff run signoff/limbias.toml` at commit 779bf52, which ended SIGNOFF PASS. The same deck gives 0.81 to 9.2 us on the schematic, because wiring on `start` divides C1's kick, so that `start` reaches 2.2 V rather than 2.76 V at tt (`doc/failures.rst`). `signoff/whelkmux33.toml` now simulates `limbias` from its extraction. At the same commit its start-up row reads 14.9 us at ss_cold (11.0 us with every block from its schematic), the `vddh` current 0.538 uA at ff_hot, and the limiter's on-resistance 1.11 kOhm at ss_hot.
 
 ### Outside the input range
 
@@ -177,7 +198,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot` and `tgate` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macro `whelkmux` from them, with its LEF in `build/lef/whelkmux.lef`. After a change to the macro, copy that LEF over `lef/whelkmux.lef` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` (the macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate` and `limbias` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macro `whelkmux` from them, with its LEF in `build/lef/whelkmux.lef`. After a change to the macro, copy that LEF over `lef/whelkmux.lef` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` (the macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
@@ -191,10 +212,10 @@ To run the project's tests and then every sign-off configuration whole, which is
 | `bench/logic/` | the sequencer's self-checking Verilator testbench around a real-number model of the channel, and the Icarus reset test |
 | `sizing/gmid.py` | gm/ID tables from ngspice sweeps and the sizing of the core |
 | `model/` | the channel model and its command bench, with its own decks |
-| `layout/` | `core.tcl`, `prot.tcl` and `tgate.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` places them into the macro and draws the wires between them; `png.py` draws the pictures |
+| `layout/` | `core.tcl`, `prot.tcl`, `tgate.tcl` and `limbias.tcl` draw each cell in Magic from its own size table, with the procedures that they share in `lib.tcl`; `whelkmux.tcl` places them into the macro and draws the wires between them; `png.py` draws the pictures |
 | `lef/` | the macro's LEF, generated by `make layout` |
 | `crossings/` | the crossings' configurations of both variants and the 200-sample configuration, outside `signoff/` so that CI doesn't run them, and the generator of their tables |
-| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro and whelkmux33, and the pending list |
+| `signoff/` | the locked limits, the configurations of the channel, the core, `prot`, `tgate`, the macro, whelkmux33 and `limbias`, and the pending list |
 | `doc/` | datasheet, sizing note, channel model note, crossings and mismatch tables, design review table, design failures, the layout picture, and the plots with their generator in `doc/plots/` |
 | `tests/` | the project's own tests and their cases |
 
