@@ -193,7 +193,7 @@ whelkmux33 is one macro, `whelkmux33`, 137.3 um by 119.9 um (16465 um2, `doc/lay
 
 The supplies of `limbias` come from the straps on metal3 feeds that run above it and drop onto its landings on metal4. `vlim` runs lowest of the feeds, so that neither its trunk nor its drop meets another feed on metal3. No metal4 of the macro may cross the metal4 of a leaf (Cc's top plate and the run from Rz in `core`, the top plate of C1 and its routes in `limbias`). `layout/macro.tcl` reads each placed leaf's metal4 from its .mag, subcells included, and stops with an error if a strap or a drop would come within 0.3 um of it. The check is made in the shared strap procedure, so whelkmux's straps are checked as well. Metal5 is left to the chip's grid. Magic writes the LEF (`lef write -hide`) into `lef/whelkmux33.lef`, which `[[rebuilt]]` compares with the built one.
 
-`signoff/macro33.toml` compares the flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), checks the LEF and runs one row on the extracted macro at the four corners. `signoff run signoff/macro33.toml` at commit 7124457, with `limbias` as drawn at commit 865b207, ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 117 devices and 22 ports matched in LVS, and 1345 fF of wiring.
+`signoff/macro33.toml` compares the flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), checks the LEF and runs one row on the extracted macro at the four corners. `signoff run signoff/macro33.toml` at commit 8c5eb22 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 117 devices and 22 ports matched in LVS, and 1345 fF of wiring.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
