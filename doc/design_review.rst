@@ -102,7 +102,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
    * - Holding ``vlim`` at ``vss`` stops the start-up, which the ``vddh`` ramp kicked through a capacitor whose charge leaks away within milliseconds at 125 C. Released from ``vss`` with the start-up node at 0 V, ``vlim`` took 34.7 us at tt and more than 55 us at ss_cold to come within 10 mV.
      - serious
      - The release itself kicks the start-up: C1 now couples the rising edge of the sense's output into the start-up node, so the restart needs no stored charge.
-     - ``release_startup`` row of ``signoff/whelkmux33.toml`` at every corner (``bench/release.sp``, the start-up node discharged by an initial condition), the ``limbias_release`` row of ``signoff/limbias.toml`` on the drawn cell, and the ``limbias_startup`` row with both supplies ramped together.
+     - ``release_startup`` row of ``signoff/whelkmux33.toml`` at every corner (``bench/release.sp``, the start-up node discharged by an initial condition), the ``release_time`` row of ``signoff/limbias.toml`` on the drawn cell, and the ``limbias_startup`` row with both supplies ramped together.
    * - A ``prot33`` drawn with the shared rail procedure would put ``vddh`` on the rail that the abutted ``tgate`` takes as ``vdd``, so every abutment and row tap would join ``vddh`` to ``vdd``. A metal4 strap over ``limbias`` would also short a supply to its start-up capacitor's top plate.
      - moderate
      - ``prot33`` carries ``vdd`` and ``vss`` rails through for its ``tgate`` and keeps ``vddh`` on a track of its own, away from its right edge and the ``tgate``'s n-well. The macro script stops with an error if a strap would cross any cell's metal4.
