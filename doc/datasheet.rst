@@ -237,7 +237,7 @@ Application notes
 
 The rule gives ``wake_cycles`` 9 and ``settle_cycles`` 6 at 20 MHz, and 20 and 14 at 50 MHz. A run of the scan testbench at 50 MHz at ss_cold with these counts and 12 cycles of tracking gave a worst error at ``ready`` of 0.29 mV over all sixteen channels, the first at 0.15 V included (``make contract`` at commit b221c53, extracted core, ``doc/contract.rst``). The testbenches otherwise run at 20 MHz with ``wake_cycles`` 30 (1.5 us) and ``settle_cycles`` 20 (1 us). Adjacent channels of the scan testbench differ by 64 mV, and for such small steps the settle count can be as short as the ADC contract gives.
 
-**Off inputs.** An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V. At 3.3 V it moves by 681 mV, with 90 uA into the pin (``signoff sim signoff/whelkmux.toml neighbour --corner ff_hot`` at commit 3cbfd8b). Inputs that can reach the I/O supply need whelkmux33.
+**Off inputs.** An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V. At 3.3 V it moves by 681 mV, with 90 uA into the pin (``signoff sim signoff/whelkmux.toml neighbour --corner ff_hot`` at commit d725162). Inputs that can reach the I/O supply need whelkmux33.
 
 **Offset.** The offset is untrimmed. It is set by the pair's and the mirror's mismatch, with a systematic part under 1 mV. An ADC that needs better than 7.5 mV must calibrate it.
 
@@ -261,7 +261,9 @@ Minimum and maximum are taken over the four corners, and typical is tt. Each fig
    * - F
      - ``signoff run signoff/macro.toml`` at commit 61ca947, SIGNOFF PASS, on the extracted macro, at every corner.
    * - G
-     - ``signoff run signoff/whelkmux33.toml`` at commit 3cbfd8b, SIGNOFF OPEN with the stress row open. ``core`` and ``tgate`` are extracted, and ``prot33`` and ``limbias`` are schematics.
+     - ``signoff run signoff/whelkmux33.toml`` at commit 131e519, SIGNOFF OPEN with the stress row open and marked out of reach. ``prot33``, ``limbias``, ``tgate`` and ``core`` are extracted.
+   * - H
+     - ``signoff run`` of ``signoff/prot33.toml``, ``signoff/limbias.toml`` and ``signoff/macro33.toml`` at commit 131e519, each SIGNOFF PASS, on the extracted block alone.
    * - C
      - ``signoff run crossings/mismatch.toml`` at commit 8d402d8 (``make mismatch``), on the schematic, 200 samples at tt and ss_cold.
    * - D
@@ -581,7 +583,7 @@ The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/
 whelkmux33, inputs up to vddh
 -----------------------------
 
-whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. ``mux8``, ``core`` and every other pin are those of whelkmux.
+whelkmux33 is the same channel for inputs that may reach the chip's I/O supply ``vddh``. Each input passes a ``prot33`` cell, the 1 kOhm series resistor of ``prot`` with 5 V clamps to ``vss`` and ``vddh`` and a 40/0.5 um nfet_g5v0d10v5 limiter in series to ``inner``, whose gate ``vlim`` comes from one ``limbias`` cell. ``limbias`` holds ``vlim`` one replica gate voltage above a reference of about 1.2 V, so a pin at ``vddh`` leaves its ``inner`` node under ``vdd`` and the off transmission gate stays off, while the signal range passes with about 1 kOhm or less. While ``vdd`` is off, ``limbias`` holds ``vlim`` at ``vss``, so no pin can back-power ``vdd``. ``mux8``, ``core`` and every other pin are those of whelkmux.
 
 whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with its LEF (``lef/whelkmux33.lef``), shown below. The rows of ``prot33`` and ``tgate`` lie on the left and ``core`` on the right, with ``limbias`` above it. Every pin of whelkmux leaves on the same edge as in whelkmux, and ``vddh`` runs on a metal4 column of its own with a pin at each end. Metal5 is free for the chip's power grid.
 
@@ -599,13 +601,62 @@ whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with 
    * - ``vddh``
      - supply
      - 3.0 to 3.6 V
-     - the chip's I/O supply, on whenever ``vdd`` is on, and no later; ``limbias`` draws 0.2 to 0.3 uA from it, active and in power-down
+     - the chip's I/O supply, on whenever ``vdd`` is on, and no later; it may stay on while ``vdd`` is off; ``limbias`` draws up to 0.54 uA from it, active and in power-down
    * - ``in0`` to ``in7``
      - analog input
      - 0 V to ``vddh``
      - the signal range is 0.15 to 0.6 V as for whelkmux; no pin may be driven while ``vddh`` is off
 
-Every figure below comes from ``signoff run signoff/whelkmux33.toml`` at commit 3cbfd8b (run G), with ``core`` and ``tgate`` extracted and ``prot33`` and ``limbias`` from their schematics, and the specification's rows hold for whelkmux33 with the figures of whelkmux within a few percent, except the leakage into an off input at 0.6 V, which is 1.36 nA at ff_hot against 100 nA.
+Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``vddh`` may come up before ``vdd`` and stay up while ``vdd`` is off. A sense of ``vddh`` devices in ``limbias``, which needs no bias, holds ``vlim`` at ``vss`` while ``vdd`` is low, so every limiter is off and every ``inner`` node is cut off from its pin. When ``vdd`` rises through about 1 V, the sense releases ``vlim`` and kicks the start-up of ``limbias``, and the limiters pass a signal a few microseconds after ``vdd`` is in its range. When ``vdd`` falls, ``vlim`` is held again before ``vdd`` drops below 0.6 V. The figures come from run G.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+   * - Current into ``vdd``
+     - ``vdd`` held at 0 V, ``vddh`` on, every pin at ``vddh`` behind 10 kOhm
+     - 
+     - 0.003 nA
+     - 7.27 nA
+     - 1 uA max
+   * - ``vdd`` at the release
+     - ``vdd`` rising at 50 mV/us
+     - 0.868 V
+     - 0.982 V
+     - 1.068 V
+     - 0.6 to 1.62 V
+   * - ``vdd`` at the hold
+     - ``vdd`` falling at 50 mV/us
+     - 0.758 V
+     - 0.875 V
+     - 0.957 V
+     - 0.6 to 1.62 V
+   * - ``vlim`` within 10 mV
+     - after ``vdd`` reaches 1.62 V with ``vddh`` already on, start-up node discharged
+     - 5.36 us
+     - 5.81 us
+     - 9.76 us
+     - 20 us max
+   * - ``vlim`` within 10 mV
+     - after both supplies rise together in 2 us
+     - 3.98 us
+     - 7.19 us
+     - 15.9 us
+     - 20 us max
+
+Characteristics
+~~~~~~~~~~~~~~~
+
+Every figure below comes from run G, and the specification's rows hold for whelkmux33 with the figures of whelkmux within a few percent, except the leakage into an off input at 0.6 V, which is 1.35 nA at ff_hot against 100 nA.
 
 .. list-table::
    :header-rows: 1
@@ -620,61 +671,57 @@ Every figure below comes from ``signoff run signoff/whelkmux33.toml`` at commit 
    * - Selected channel's shift
      - one off input at 3.3 V behind 10 kOhm
      - 
-     - 0.001 uV
-     - 0.16 uV
+     - 0.0003 uV
+     - 0.28 uV
      - 1 mV max
    * - ``vdd`` less ``inner``
      - off pin at ``vddh``
-     - 118 mV
-     - 217 mV
-     - 501 mV
+     - 162 mV
+     - 250 mV
+     - 432 mV
      - 0 mV min
    * - Pin current
      - pin at ``vddh``
      - 
-     - 0.02 nA
-     - 4.74 nA
+     - 0.06 nA
+     - 4.83 nA
      - 1 uA max
    * - Voltage across a 1.8 V device
      - an off, then the selected input at ``vddh``
-     - 1.647 V
-     - 1.834 V
-     - 2.017 V
+     - 1.646 V
+     - 1.832 V
+     - 2.015 V
      - 1.98 V max, missed at ff_hot
    * - Channel change after a fault
      - selected input at ``vddh``, then 0.15 V
-     - 0.242 us
      - 0.247 us
-     - 0.296 us
+     - 0.251 us
+     - 0.297 us
      - 1 us max
-   * - ``vlim`` start-up to 10 mV
-     - both supplies ramped in 2 us
-     - 2.78 us
-     - 4.35 us
-     - 10.7 us
-     - 20 us max
    * - Limiter on-resistance
      - 0.15 to 0.6 V, ss_cold and ss_hot
      - 
      - 
-     - 1.03 kOhm
+     - 1.13 kOhm
      - 2 kOhm max
    * - ``vddh`` current
      - active and power-down, ff_hot
      - 
      - 
-     - 0.315 uA
+     - 0.538 uA
      - 2 and 1 uA max
 
-The voltage across the 1.8 V devices reaches 2.017 V at ff_hot, where ``vdd`` is itself 1.98 V. When the selected input falls back from ``vddh`` in 1 ns, ``muxout`` falls by 1.07 V and couples 37 mV of undershoot for a few nanoseconds into the ``inner`` node of an off input held at 0 V. Keep inputs that may fail at ``vddh`` from falling faster than the rest of the system needs, and expect the same few tens of millivolts on a neighbour's ``inner`` node.
+The voltage across the 1.8 V devices reaches 2.015 V at ff_hot, where ``vdd`` is itself 1.98 V. When the selected input falls back from ``vddh`` in 1 ns, ``muxout`` falls by 1.07 V and couples about 35 mV of undershoot for a few nanoseconds into the ``inner`` node of an off input held at 0 V. Three recorded attempts did not close the gap, and the row is held as out of reach. Keep inputs that may fail at ``vddh`` from falling faster than the rest of the system needs, and expect the same few tens of millivolts on a neighbour's ``inner`` node.
 
-Outside its input range, from the ``neighbour`` bench (run G's configuration, ``signoff sim`` at commit 3cbfd8b):
+Each drawn block is signed off on its own in run H: ``prot33`` (317 um2) with its limiter's on-resistance at ss_hot of 1.22 kOhm with ``vlim`` held at 1.60 V, ``limbias`` (2459 um2) with ``vlim`` within 10 mV 3.42 to 16.7 us after ``vdd`` reaches its range, and the macro (16465 um2) with the selected channel's shift of 0.28 uV at most for an off input at 3.3 V.
 
-- A pin above ``vddh`` (3.6 V with ``vddh`` at 3.0 V, ss_hot) drives 1.37 uA through the pfet clamp into ``vddh``, and the selected channel holds.
-- A pin driven while ``vddh`` is off (3.3 V at tt) back-powers ``vddh`` with 204 uA, and with the limiters off no channel passes.
-- A pin below ``vss`` (-0.5 V at tt) draws 1.73 uA through the nfet clamp's junction, and the selected channel holds within 1 mV for an off input down to -0.39 V.
+Outside its input range, from the ``neighbour`` bench of run G, which sweeps one off input from -0.5 V to 3.6 V behind 10 kOhm beside channel 0 at 0.3 V:
 
-The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so ``.noise`` through the limiter reads low, and the model's output noise for whelkmux33 (270.5 uV rms at tt) leaves the limiter's own channel noise out. Taken as a resistor of its on-resistance beside the sensor's 10 kOhm, it adds 8 uV at tt and 15 uV at ss_hot in power, under 0.5 uV on the total.
+- An off input below ``vss`` turns on its gate's nfet, whose gate is at 0 V. At ff_hot channel 0 stays within 1 mV for an off input from -0.29 V up to 3.6 V, and at tt down to -0.39 V, where a pin at -0.5 V draws 1.72 uA through the nfet clamp's junction.
+- A pin above ``vddh`` (3.6 V with ``vddh`` at 3.0 V, ss_hot) drives 1.36 uA through the pfet clamp into ``vddh``, and the selected channel holds.
+- A pin driven while ``vddh`` is off (3.3 V at tt, ``signoff sim signoff/whelkmux33.toml neighbour --corner tt --at vddh=0`` at commit d725162) drives 204 uA into ``vddh``, and with the limiters off no channel passes.
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so ``.noise`` through the limiter reads low, and the model's output noise for whelkmux33 (270.4 uV rms at tt with 0.6 V in, run G) leaves the limiter's own channel noise out. Taken as a resistor of its on-resistance beside the sensor's 10 kOhm, it adds 8 uV at tt and 16 uV at ss_hot in power, under 0.5 uV on the total.
 
 The sequencer
 -------------

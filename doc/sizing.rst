@@ -286,8 +286,9 @@ The rising edge of ``arm`` kicks ``start`` through C1, so the release restarts t
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M29   | pfet_g5v0d10v5 | 0.42   | 20     | 1  |         | feedback from ``arm``, as strong as M28     |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
-| M30   | nfet_g5v0d10v5 | 1      | 1      | 1  |         | ``vdd`` sense pull-down, wins from 0.77 to  |
-|       |                |        |        |    |         | 1.07 V of ``vdd``                           |
+| M30   | nfet_g5v0d10v5 | 1      | 1      | 1  |         | ``vdd`` sense pull-down, wins once ``vdd``  |
+|       |                |        |        |    |         | passes 0.87 to 1.07 V, 0.76 to 0.96 V when  |
+|       |                |        |        |    |         | falling                                     |
 +-------+----------------+--------+--------+----+---------+---------------------------------------------+
 | M31,  | pfet, nfet     | 1      | 0.5    | 1  |         | inverter from ``hold`` to ``arm``           |
 | M32   | g5v0d10v5      |        |        |    |         |                                             |
@@ -304,7 +305,7 @@ Currents are at 27 C with ``vddh`` at 3.3 V.
 Operating points
 ~~~~~~~~~~~~~~~~
 
-The figures below come from ngspice runs with ``core`` and ``tgate`` extracted and the new leaves from their schematics. The start-up time and the on-resistance come from ``bench/startup.sp`` and ``bench/limiter_ron.sp``, and the other figures from design decks that are not kept in the project. ``inner`` is that of an off input at ``vddh`` behind 10 kOhm while channel 0 is selected at 0.3 V, and the start-up time is counted from the end of a 2 us ramp of both supplies.
+The figures below come from ngspice runs with ``core`` and ``tgate`` extracted and the new leaves from their schematics. The on-resistance comes from ``bench/limiter_ron.sp``, and the other figures from design decks that are not kept in the project. ``inner`` is that of an off input at ``vddh`` behind 10 kOhm while channel 0 is selected at 0.3 V. They were taken before the vdd sense was added, which leaves them as they were. The start-up times and the ``vddh`` current of the cell with the sense, drawn and extracted, are in the README with the run that made them.
 
 +----------------------------------------+--------+---------+--------+--------+
 | Figure                                 | tt     | ss_cold | ss_hot | ff_hot |
@@ -320,10 +321,6 @@ The figures below come from ngspice runs with ``core`` and ``tgate`` extracted a
 | ``inner`` of a pin at ``vddh`` (V)     | 1.465  | 1.413   | 1.390  | 1.475  |
 +----------------------------------------+--------+---------+--------+--------+
 | limiter on-resistance at 0.6 V (kOhm)  |        | 0.146   | 1.03   |        |
-+----------------------------------------+--------+---------+--------+--------+
-| ``vlim`` within 10 mV after (us)       | 4.3    | 10.7    | 6.2    | 2.8    |
-+----------------------------------------+--------+---------+--------+--------+
-| ``vddh`` current (uA)                  | 0.276  | 0.230   | 0.194  | 0.315  |
 +----------------------------------------+--------+---------+--------+--------+
 
 Over 30 mismatch samples ``vlim`` has a sigma of 24 mV at ss and -40 C, where ``inner`` stays 169 mV or more under ``vdd``, and the on-resistance at ss and 125 C has a sigma of 0.19 kOhm with a worst sample of 1.44 kOhm.

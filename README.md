@@ -54,7 +54,7 @@ Each drawn block has a configuration of kind analog with one row on that block a
 
 The macro's LVS compares its flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux.spice`, without the estimated wire loads), and its LEF passes signoff's `lef` check. The channel's own configuration keeps listing the leaves, since a listed parent hides its children's layouts, so the macro's extraction is simulated only in its own row. `prot` and `tgate` are 10.0 um high, with `vss` along the bottom edge and `vdd` along the top on metal1 and metal2 across the full width, their signal pins on metal2 at one height on the side edges, and nothing above metal2. `doc/layout.png` and `doc/core.png` are drawn from the built GDS by `make layout-png` (`layout/png.py`).
 
-An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V, and at 3.3 V it moves by 681 mV with 90 uA into the pin (`signoff sim signoff/whelkmux.toml neighbour --corner ff_hot` at commit 3cbfd8b). Inputs that can reach the I/O supply need whelkmux33, below.
+An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V, and at 3.3 V it moves by 681 mV with 90 uA into the pin (`signoff sim signoff/whelkmux.toml neighbour --corner ff_hot` at commit d725162). Inputs that can reach the I/O supply need whelkmux33, below.
 
 `doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold. Both were made with the leaves and the core from their schematics, and each names its run. The DC gain's stretch goal stays in `signoff/pending` with its best figure. Only a last line of SIGNOFF PASS is signed off.
 
@@ -112,108 +112,92 @@ whelkmux33 is the same channel for inputs that may reach the chip's I/O supply. 
   ...            ├──[tgate x8]── muxout ── core ── out
  in7 ──[prot33]──┘
           ▲ vlim
- vddh ── limbias
+ vddh ── limbias ◄── vdd (sense)
 ```
 
-Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.12 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.03 kOhm at ss_hot. `limbias` stays on in power-down and draws 0.2 to 0.3 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes. `prot33` and `limbias` are drawn, and whelkmux33 is one macro (below).
+Each input passes a `prot33` (`blocks/prot33/prot33.sch`): the 1 kOhm res_high_po series resistor of `prot`, a gate-grounded nfet_g5v0d10v5 clamp to `vss` and a gate-tied pfet_g5v0d10v5 clamp to `vddh`, and then a 40/0.5 um nfet_g5v0d10v5 limiter in series to `inner`, with its gate on `vlim`. One `limbias` (`blocks/limbias/limbias.sch`) makes `vlim` from `vddh` as a replica of the limiter at 14 to 23 nA on a reference of 1.11 to 1.21 V, built from a PNP and two pfet density steps, with its own current source and start-up. A pin at `vddh` therefore leaves its `inner` node 0.16 V or more under `vdd`, where the off transmission gate stays off, while 0.6 V passes with 1.13 kOhm at ss_hot. `limbias` stays on in power-down and draws up to 0.54 uA from `vddh`. `mux8` and `core` are those of whelkmux, `spice/whelkmux33.spice` joins the blocks, and `doc/sizing.rst` gives the reasons for the sizes.
 
 | Port | Direction | Range | Description |
 |---|---|---|---|
-| `vddh` | supply | 3.0 to 3.6 V | the chip's I/O supply, present whenever `vdd` is, and no later |
+| `vddh` | supply | 3.0 to 3.6 V | the chip's I/O supply, present whenever `vdd` is, and no later; it may stay up while `vdd` is off |
 | `in0` to `in7` | analog input | 0 V to `vddh`, signal 0.15 to 0.6 V | no pin may be driven while `vddh` is off |
 
 Every other port is as in whelkmux.
 
+### Supply sequencing
+
+`vddh` also supplies the sensors, so it may be up while the core domain and `vdd` are off. `limbias` then holds `vlim` at `vss`, so every limiter is off and no pin can reach an `inner` node and forward-bias the off gate's pfet into the unpowered `vdd`. A sense of `vddh` devices, which needs no bias, releases `vlim` once `vdd` has risen to about 1 V, and the release itself kicks the start-up, so `vlim` comes back whatever state the cell was left in.
+
+| Case | Result, from the run below |
+|---|---|
+| `vdd` held at 0 V, `vddh` up, every pin at `vddh` behind 10 kOhm | at most 7.3 nA into `vdd` (ff_hot), and `vlim` at `vss` |
+| `vdd` rising | `vlim` released at 0.87 to 1.07 V of `vdd` |
+| `vdd` falling | `vlim` held again at 0.76 to 0.96 V of `vdd` |
+| `vdd` rising after `vddh`, start-up node discharged | `vlim` within 10 mV 5.4 to 9.8 us after `vdd` reaches 1.62 V |
+| both supplies rising together in 2 us | `vlim` within 10 mV 4.0 to 15.9 us after the ramps |
+
 ### Results
 
-The figures below come from `signoff run signoff/whelkmux33.toml` at commit 3cbfd8b, which ended SIGNOFF OPEN with only the stress row open. `core` and `tgate` are simulated from their extractions and `prot33` and `limbias` from their schematics. Every locked row of the specification holds for whelkmux33 as well, with the same figures as whelkmux within a few percent: for example a wake-up of 0.304 us (0.6 V in) and 0.372 us (0.15 V in) at ss_cold, a channel change of 0.196 to 0.249 us, a phase margin of 59.8 deg or more, an offset of 6.77 mV or less, and a leakage into an off input of 1.36 nA at ff_hot.
+The figures below come from `signoff run signoff/whelkmux33.toml` at commit 131e519, which ended SIGNOFF OPEN with only the stress row open. Every analog block is simulated from its extraction: `prot33`, `limbias`, `tgate` and `core`. Every locked row of the specification holds for whelkmux33 as well, with the figures of whelkmux within a few percent: for example a wake-up of 0.304 us (0.6 V in) and 0.372 us (0.15 V in) at ss_cold, a channel change of 0.196 to 0.249 us, a phase margin of 59.8 deg or more, an offset of 5.63 mV at tt, and a leakage into an off input of 1.35 nA at ff_hot.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Selected channel's shift, one off input at 3.3 V behind 10 kOhm | at most 1 mV | 0.001 uV | 0.00001 uV | 0.16 uV | 0.03 uV |
-| `vdd` less `inner` of a pin at `vddh` | at least 0 mV | 217 mV | 118 mV | 227 mV | 501 mV |
-| Current into a pin at `vddh` | at most 1 uA | 0.02 nA | 0.01 nA | 1.06 nA | 4.74 nA |
-| Highest voltage across a 1.8 V device, an off and then the selected input at `vddh` | at most 1.98 V | 1.834 V | 1.650 V | 1.647 V | 2.017 V, missed |
-| Channel change to 0.15 V after the selected input was at `vddh` | at most 1 us | 0.247 us | 0.296 us | 0.290 us | 0.242 us |
-| `vlim` within 10 mV after both supplies ramp up in 2 us | at most 20 us | 4.35 us | 10.7 us | 6.07 us | 2.78 us |
-| Limiter on-resistance, 0.15 to 0.6 V | at most 2 kOhm | | 0.146 kOhm | 1.03 kOhm | |
-| `vddh` current, active and in power-down | at most 2 and 1 uA | | | | 0.315 uA |
+| Selected channel's shift, one off input at 3.3 V behind 10 kOhm | at most 1 mV | 0.0003 uV | under 0.0001 uV | 0.28 uV | 0.23 uV |
+| `vdd` less `inner` of a pin at `vddh` | at least 0 mV | 250 mV | 162 mV | 207 mV | 432 mV |
+| Current into a pin at `vddh` | at most 1 uA | 0.06 nA | 0.04 nA | 1.06 nA | 4.83 nA |
+| Highest voltage across a 1.8 V device, an off and then the selected input at `vddh` | at most 1.98 V | 1.832 V | 1.649 V | 1.646 V | 2.015 V, missed |
+| Channel change to 0.15 V after the selected input was at `vddh` | at most 1 us | 0.251 us | 0.297 us | 0.290 us | 0.247 us |
+| `vlim` within 10 mV after both supplies ramp up in 2 us | at most 20 us | 7.19 us | 15.9 us | 11.7 us | 3.98 us |
+| `vlim` within 10 mV after `vdd` reaches its range with `vddh` already up | at most 20 us | 5.81 us | 9.76 us | 6.49 us | 5.36 us |
+| Current into `vdd` held at 0 V, every pin at `vddh` | at most 1 uA | 0.003 nA | under 0.001 nA | 2.41 nA | 7.27 nA |
+| `vdd` at which `vlim` is released, rising at 50 mV/us | 0.6 to 1.62 V | 0.982 V | 1.068 V | 0.890 V | 0.868 V |
+| `vdd` at which `vlim` is held again, falling at 50 mV/us | 0.6 to 1.62 V | 0.875 V | 0.957 V | 0.763 V | 0.758 V |
+| Limiter on-resistance, 0.15 to 0.6 V | at most 2 kOhm | | 0.144 kOhm | 1.13 kOhm | |
+| `vddh` current, active and in power-down | at most 2 and 1 uA | | | | 0.538 uA |
 
-The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples 37 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.017 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept (`doc/failures.rst`), so the row stays in `signoff/pending` for the specification's owner to judge. `make crossings` also ran whelkmux33's shortest benches once, at commit 3cbfd8b with `tgate` and `core` from their schematics, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V, and every other row held there (`doc/crossings33.rst`).
+The start-up with both supplies rising is slower than on the schematic (11.0 us at ss_cold), because the wiring on the start-up node in the drawn `limbias` divides the kick of its capacitor (`doc/failures.rst`).
 
-A second run, at commit 2c0f384 with `prot33` simulated from its extraction, ended the same way, SIGNOFF OPEN with only the stress row open (2.015 V at ff_hot). There `vdd` less `inner` of a pin at `vddh` is 158.6 mV or more (ss_cold), and the limiter's on-resistance is 1.05 kOhm at ss_hot.
+The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples about 35 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.015 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept. The row is marked out of reach in `signoff/whelkmux33.toml`, with the records of the three attempts in `signoff/attempts/`, and it stays printed as missed and in `signoff/pending`. `make crossings` ran whelkmux33's shortest benches once, at commit 3cbfd8b with every block but `core` and `tgate` from its schematic and before the supply sequencing was added, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V, and every other row held there (`doc/crossings33.rst`).
 
-The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, in the schematic and in the layout's gate table together, so that LVS still matches. The `neighbour_shift` row catches it at tt, ss_hot and ff_hot (492 mV at ff_hot). At ss_cold, where the off gate's pfet has its highest threshold, `inner` sits 0.40 V above `vdd` but the shift is only 0.10 mV, so only the `inner_headroom` row would see it there.
+The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, in the schematic and in the layout's gate table together, so that LVS still matches and the extraction carries it. The `neighbour_shift` row catches it at tt, ss_hot and ff_hot (492 mV at ff_hot). At ss_cold, where the off gate's pfet has its highest threshold, `inner` sits 0.40 V above `vdd` but the shift is only 0.10 mV, so only the `inner_headroom` row would see it there.
 
-### Layout of prot33
+### Layout
 
-`layout/prot33.tcl` draws `prot33` in 31.7 um by 10.0 um (317 um2), in the row of `prot` and `tgate`. `vss` runs along the bottom edge and `vdd` along the top on metal1 and metal2 across the full width, and `pad` and `inner` leave on metal2 at 5.0 um on the left and right edges, so a `tgate` abutted on the right takes its `a`, `vdd` and `vss` from the cell. From left to right the cell holds the series resistor, the nfet clamp, the pfet clamp in its own n-well on `vddh`, and the limiter in eight fingers of 5 um. Each 5 V device sits in its own guard ring, the limiter's ring stays 1.2 um inside the right edge to keep the thick-oxide area clear of the abutted gate's n-well, and nothing is drawn above metal2.
-
-`vddh` and `vlim` land on metal2 pads of 0.8 um at a height of 7.4 um. The macro reaches them, and its supply straps reach the rails, at these positions.
-
-| Net | x (um) | Reached by |
-|---|---|---|
-| `vss` | 4.0 | a metal4 strap, with via2 and via3 on the rail |
-| `vdd` | 8.0 | a metal4 strap, with via2 and via3 on the rail |
-| `vddh` | 19.77 | a metal4 strap 1.6 um wide, with via2 and via3 on its pad |
-| `vlim` | 28.02 | a vertical metal3 wire, with a via2 on its pad |
-
-`signoff run signoff/prot33.toml` at commit 2c0f384 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 4 devices and 6 ports matched in LVS, and 27.5 fF of wiring. Its row holds the limiter's on-resistance from 0.15 to 0.6 V at ss_hot to at most 2 kOhm, with `vlim` held by the bench (`bench/prot33_ron.sp`) at 1.60 V, 20 mV under the 1.620 V that `limbias` gives there. The figure is 1.22 kOhm.
-
-### Layout of limbias
-
-`layout/limbias.tcl` draws `limbias` in Magic from its own size table, 54.23 um by 45.34 um (2459 um2). Every device is a 5 V device from the kit's generator in its own guard ring. The pfets on `vddh` merge their n-wells, and M13, M14, M17, M18, M19 and M22 each sit in a well on their own source, 2.0 um from any other well. M24 and M25 are units of `prot33`'s limiter, eight 5 um fingers from the same generator call, and M3, M14, M18 and M22 are folded into fingers of their row's height, which LVS merges back. Nine rows of the other devices share routing channels, and the bottom row of 5 um fingers is joined by metal2 lines across its strips. Q1 is the kit's pnp_05v5_W3p40L3p40 cell, and C1 lies over it at the bottom right. Nothing is drawn on metal5.
-
-The pins lie on metal3 at the top edge. A macro taps the supplies from metal4 straps 1.6 um wide through a via stack onto their landings, and runs `vlim` to the limiters on metal3. The straps must not cross C1's metal4, which lies within x = 43.30 to 54.07 um and y = 0.26 to 9.34 um with the routes of `start` and `arm`. The top plate itself covers x = 45.37 to 52.37 um and y = 0.40 to 7.40 um.
-
-| Pin | Rectangle on metal3, x1 y1 x2 y2 (um) |
-|---|---|
-| `vss` | 22.20 43.74 23.80 45.34 |
-| `vddh` | 25.20 43.74 26.80 45.34 |
-| `vlim` | 33.70 44.74 34.30 45.34 |
-| `vdd` | 40.70 43.74 42.30 45.34 |
-
-`signoff/limbias.toml` signs the cell off on its own, with no DRC error in the kit's KLayout deck or in Magic, a unique LVS match of 32 MOSFETs, Q1 and C1, 462 fF of wiring, and one row. Its deck, `bench/limbias_release.sp`, holds `vdd` at 0 V for 10 us with `vddh` on, brings it into its range at 12 us, and loads `vlim` with eight limiter gates.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| `vlim` within 10 mV after `vdd` reaches its range | at most 20 us | 11.6 us | 16.7 us | 12.8 us | 3.42 us |
-
-These figures come from `signoff run signoff/limbias.toml` at commit 779bf52, which ended SIGNOFF PASS. The same deck gives 0.81 to 9.2 us on the schematic, because wiring on `start` divides C1's kick, so that `start` reaches 2.2 V rather than 2.76 V at tt (`doc/failures.rst`). `signoff/whelkmux33.toml` now simulates `limbias` from its extraction. At the same commit its start-up row reads 14.9 us at ss_cold (11.0 us with every block from its schematic), the `vddh` current 0.538 uA at ff_hot, and the limiter's on-resistance 1.11 kOhm at ss_hot.
-
-### Layout of the macro
-
-whelkmux33 is one macro, `whelkmux33`, 137.3 um by 119.9 um (16465 um2, `doc/layout33.png`). `layout/whelkmux33.tcl` builds it from the procedures of `layout/macro.tcl`, as `layout/whelkmux.tcl` builds whelkmux: eight rows of `prot33` with `tgate` abutted on its right at an 11.0 um pitch, the `sel` tracks, the muxout trunk, and `core` beside the rows with its wires and pins as in whelkmux. `limbias` is placed above the core, 2.5 um clear of it for the spacing of the 5 V n-wells, and takes its pins from its own top edge. The sel and en tracks still reach the bottom edge, and `in0` to `in7` leave on the left edge, `out` (metal3, 2 um wide) and `ibias` on the right.
+whelkmux33 is one macro, `whelkmux33`, 137.3 um by 119.9 um (16465 um2, `doc/layout33.png`), with its LEF in `lef/whelkmux33.lef`. `layout/whelkmux33.tcl` builds it from the procedures of `layout/macro.tcl`, as `layout/whelkmux.tcl` builds whelkmux: eight rows of `prot33` with `tgate` abutted on its right at an 11.0 um pitch, the `sel` tracks, the muxout trunk, and `core` beside the rows with its wires and pins as in whelkmux. `limbias` is placed above the core, 2.5 um clear of it for the spacing of the 5 V n-wells. `in0` to `in7` leave on the left edge, `sel0` to `sel7` and `en` on the bottom edge, and `out` (metal3, 2 um wide) and `ibias` on the right.
 
 | Net | Route |
 |---|---|
 | `vddh` | a metal4 strap 1.6 um wide over the `prot33` column, with via2 and via3 on every row's `vddh` pad and a pin at both ends |
 | `vlim` | a metal3 trunk over the eight `vlim` pads with a via2 on each, which rises past the rows and drops onto the `vlim` pin of `limbias` |
-| `vdd`, `vss` | metal4 straps as in whelkmux, one pair over the `prot33` column at 4.0 and 8.0 um from its left edge with taps on every row's rails, and one pair beside the core, each with a pin at both ends |
+| `vdd`, `vss` | metal4 straps as in whelkmux, one pair over the `prot33` column with taps on every row's rails, and one pair beside the core, each with a pin at both ends |
 
-The supplies of `limbias` come from the straps on metal3 feeds that run above it and drop onto its landings on metal4. `vlim` runs lowest of the feeds, so that neither its trunk nor its drop meets another feed on metal3. No metal4 of the macro may cross the metal4 of a leaf (Cc's top plate and the run from Rz in `core`, the top plate of C1 and its routes in `limbias`). `layout/macro.tcl` reads each placed leaf's metal4 from its .mag, subcells included, and stops with an error if a strap or a drop would come within 0.3 um of it. The check is made in the shared strap procedure, so whelkmux's straps are checked as well. Metal5 is left to the chip's grid. Magic writes the LEF (`lef write -hide`) into `lef/whelkmux33.lef`, which `[[rebuilt]]` compares with the built one.
+`limbias` takes its supplies from the straps on metal3 feeds that run above it and drop onto its landings on metal4. No metal4 of the macro may cross the metal4 of a leaf (Cc's top plate and the run from Rz in `core`, the top plate of C1 and its routes in `limbias`), so `layout/macro.tcl` reads each placed leaf's metal4 from its .mag and stops with an error if a strap or a drop would come within 0.3 um of it. Metal5 is left to the chip's grid.
 
-`signoff/macro33.toml` compares the flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), checks the LEF and runs one row on the extracted macro at the four corners. `signoff run signoff/macro33.toml` at commit 8c5eb22 ended SIGNOFF PASS, with no DRC violation in the KLayout deck or Magic, 117 devices and 22 ports matched in LVS, and 1345 fF of wiring.
+`prot33` (`layout/prot33.tcl`) is 31.7 um by 10.0 um, the height of `prot` and `tgate`. It carries `vss` along its bottom edge and `vdd` along its top across its full width, so a `tgate` abutted on its right takes its rails from it, and it keeps `vddh` on a pad of its own in the middle of the cell, away from its right edge and the `tgate`'s n-well. From left to right it holds the series resistor, the nfet clamp, the pfet clamp in its own n-well on `vddh`, and the limiter in eight fingers of 5 um. `limbias` (`layout/limbias.tcl`) is 54.2 um by 45.3 um, with its pins on metal3 at its top edge, the kit's pnp_05v5 cell and C1 over it at the bottom right, and the start-up node labelled so that a bench's initial condition reaches its extraction. Its replica and the replica's copy are units of the limiter, drawn by the same generator call in the same orientation. Every 5 V device sits in its own guard ring with the kit's high-voltage spacings, and neither cell holds a 1.8 V device.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Selected channel's shift, one off input at 3.3 V behind 10 kOhm, extracted macro | at most 1 mV | 0.0003 uV | under 0.0001 uV | 0.28 uV | 0.23 uV |
+Each drawn block has a configuration of kind analog with one row on that block alone. The figures below come from `signoff run` of each configuration at commit 131e519, and every one ended SIGNOFF PASS with no DRC violation in the KLayout deck or Magic.
 
-In the same run the off input's `inner` node stayed 162 mV or more under `vdd` (ss_cold). The planted fault `tests/faults/vlim_on_vddh.patch` takes row 5's limiter tap from the `vddh` pad and joins it to the `vlim` trunk, and LVS reports `vlim` merged into `vddh` with row 5's limiter gate left open.
+| Configuration | Area | Wiring | LVS | Row | Limit | Figure |
+|---|---|---|---|---|---|---|
+| `signoff/prot33.toml` | 317 um2 | 27.5 fF | 4 devices, 6 ports | limiter's on-resistance from 0.15 to 0.6 V with `vlim` held at 1.60 V, ss_hot | at most 2 kOhm | 1.22 kOhm |
+| `signoff/limbias.toml` | 2459 um2 | 462 fF | 34 devices, 4 ports | `vlim` within 10 mV after `vdd` reaches its range with `vddh` up, every corner | at most 20 us | 3.42 to 16.7 us (11.6 at tt) |
+| `signoff/macro33.toml` | 16465 um2 | 1345 fF | 117 devices, 22 ports | selected channel's shift, one off input at 3.3 V, every corner | at most 1 mV | 0.28 uV at most |
+
+`bench/prot33_ron.sp` holds `vlim` at 1.60 V, 20 mV under the 1.620 V that `limbias` gives at ss_hot, because only `prot33` is listed in its configuration. The macro's LVS compares its flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), its LEF passes signoff's `lef` check, and `[[rebuilt]]` compares the committed LEF with the built one. The planted fault `tests/faults/vlim_on_vddh.patch` drops row 5's `vlim` tap onto the `vddh` pad, and LVS of `signoff/macro33.toml` catches it.
 
 ### Outside the input range
 
-These come from the `neighbour` bench of `signoff/whelkmux33.toml`, which sweeps off input `in3` from -0.5 V to 3.6 V behind 10 kOhm beside channel 0 at 0.3 V, in `signoff sim` at commit 3cbfd8b.
+An off input of whelkmux33 below `vss` turns on its gate's nfet, whose gate is at 0 V. With channel 0 at 0.3 V and `in3` swept from -0.5 V to 3.6 V behind 10 kOhm at ff_hot, channel 0 stays within 1 mV while `in3` lies between -0.29 V and 3.6 V (run above). The other cases come from the same `neighbour` bench.
 
 | Case | Run | Result |
 |---|---|---|
-| A pin above `vddh` | ss_hot, `vddh` 3.0 V, pin at 3.6 V | the pfet clamp conducts 1.37 uA into `vddh`, and channel 0 moves by 0.2 uV |
-| A pin driven while `vddh` is off | tt, `--at vddh=0`, pin at 3.3 V | the pin back-powers `vddh` with 204 uA, the limiters are off, and no channel passes (`out` rests at 0.85 V) |
-| A pin below `vss` | tt, pin at -0.5 V | the nfet clamp's junction draws 1.73 uA, and channel 0 stays within 1 mV for the off input down to -0.39 V |
+| A pin above `vddh` | ss_hot, `vddh` 3.0 V, pin at 3.6 V, run above | the pfet clamp conducts 1.36 uA into `vddh`, and channel 0 moves by 0.3 uV |
+| A pin driven while `vddh` is off | tt, `signoff sim signoff/whelkmux33.toml neighbour --corner tt --at vddh=0` at commit d725162, pin at 3.3 V | the pin drives 204 uA into `vddh`, the limiters are off, and no channel passes (`out` rests at 0.62 V) |
+| A pin below `vss` | tt, pin at -0.5 V, run above | the nfet clamp's junction draws 1.72 uA, and channel 0 stays within 1 mV for the off input down to -0.39 V |
 
 ### Noise
 
-The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so `.noise` through the limiter reads low. The channel model's estimate for whelkmux33 (270.5 uV rms at tt, run with the configuration above) therefore leaves the limiter's own channel noise out. As a resistor of its on-resistance beside the sensor's 10 kOhm, whose share at the output is 51 uV at tt and 47 uV at ss_hot (`doc/noise.rst`), the limiter would add 51 x sqrt(0.25 / 10) = 8 uV at tt and 47 x sqrt(1.03 / 10) = 15 uV at ss_hot in power, under 0.5 uV on the total.
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so `.noise` through the limiter reads low. The channel model's estimate for whelkmux33 (270.4 uV rms at tt with 0.6 V in, run above) therefore leaves the limiter's own channel noise out. As a resistor of its on-resistance beside the sensor's 10 kOhm, whose share at the output is 51 uV at tt and 47 uV at ss_hot (`doc/noise.rst`), the limiter would add 51 x sqrt(0.25 / 10) = 8 uV at tt and 47 x sqrt(1.13 / 10) = 16 uV at ss_hot in power, under 0.5 uV on the total.
 
 ### Voltage across the 1.8 V devices
 
@@ -221,7 +205,7 @@ signoff does not check voltages across devices, so `bench/stress.sp` and `bench/
 
 ### How the variant is run
 
-whelkmux33 runs the same decks as whelkmux. Every deck that places the channel includes `spice/channel.spice`, which wraps whelkmux in the port list of both variants, and make copies those decks into `build/decks33/` with `spice/whelkmux33.spice` and `spice/channel33.spice` in its place. The model bench takes the same swap with `--channel`. `signoff/whelkmux33.toml` includes the same locked limits and the project's rows of whelkmux, and adds the rows above.
+whelkmux33 runs the same decks as whelkmux. Every deck that places the channel includes `spice/channel.spice`, which wraps whelkmux in the port list of both variants, and make copies those decks into `build/decks33/` with `spice/whelkmux33.spice` and `spice/channel33.spice` in its place. The model bench takes the same swap with `--channel`. `signoff/whelkmux33.toml` includes the same locked limits and the project's rows of whelkmux, and adds the rows above. `bench/vdd_off.sp` holds `vdd` at 0 V and then sweeps it up and down with every pin at `vddh`, and `bench/measure.py sense` reads the `vdd` of the release and of the hold from it. `bench/release.sp` raises `vdd` after `vddh` with the start-up node discharged by an initial condition.
 
 ## Using it
 
