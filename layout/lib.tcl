@@ -98,9 +98,9 @@ proc make_cell {model args} {
     }
     set geometry($name,bbox) [list $x1 $y1 $x2 $y2]
 
-    # note the metal1 strip over each diffusion contact
+    # note the metal1 strip over each diffusion contact, of 1.8 V and 5 V devices alike
     set strips {}
-    foreach layer {pdiffc ndiffc} {
+    foreach layer {pdiffc ndiffc mvpdiffc mvndiffc} {
         if {[dict exists $rects $layer]} {
             foreach r [dict get $rects $layer] {
                 lassign $r a b c d
@@ -305,21 +305,4 @@ proc rails {width} {
         }
     }
     tap_strip p 0.8 [expr {$width - 0.8}] $half
-}
-
-# Note the metal1 strip over each contact of a 5 V device, which make_cell reads
-# from the 1.8 V contact layers only
-proc note_strips {name} {
-    global geometry
-    set rects [read_rects $name]
-    set strips {}
-    foreach layer {mvpdiffc mvndiffc} {
-        if {[dict exists $rects $layer]} {
-            foreach r [dict get $rects $layer] {
-                lassign $r a b c d
-                lappend strips [list [expr {($a + $c) / 2}] [expr {$b - 0.06}] [expr {$d + 0.06}]]
-            }
-        }
-    }
-    set geometry($name,strips) [lsort -real -index 0 $strips]
 }

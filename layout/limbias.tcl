@@ -181,7 +181,6 @@ proc extent {rects} {
 # Note a 5 V device's strips, channel span and tap ring
 proc note_device {name} {
     global geometry
-    note_strips $name
     set y1 1e9
     set y2 -1e9
     foreach strip $geometry($name,strips) {

@@ -195,6 +195,33 @@ proc muxout_stubs {tgate_x trunk_x} {
     return $stops
 }
 
+# Place the channel rows of `protection` and tgate, their sel tracks and the muxout trunk
+# clear of them, then the core beside the rows with the supply straps, inn and ibias between
+# them. Return the positions that the wiring needs, as a dict.
+proc channel_and_core {protection} {
+    global plan
+    lassign [leaf_size tgate] tgate_width
+
+    set prot_x [expr {$plan(edge) + 0.4}]
+    set tgate_x [channel_rows $protection $prot_x $plan(edge)]
+    set last_sel [sel_tracks $tgate_x]
+    set tgate_right [expr {$tgate_x + $tgate_width}]
+    set trunk_x [expr {max($tgate_right, $last_sel) + $plan(trunk_clear)}]
+    set trunk_stops [muxout_stubs $tgate_x $trunk_x]
+
+    set strap_vss_x [expr {$trunk_x + 1.0 + $plan(strap_gap) + $plan(strap) / 2}]
+    set strap_vdd_x [expr {$strap_vss_x + $plan(strap) + $plan(strap_gap)}]
+    set inn_x [expr {$strap_vdd_x + $plan(strap) / 2 + 1.0}]
+    set ibias_x [expr {$inn_x + 1.0}]
+    set core_x [expr {$ibias_x + 1.0}]
+    set core_y $plan(bottom_band)
+    place_leaf core core $core_x $core_y
+
+    return [dict create prot_x $prot_x tgate_right $tgate_right trunk_x $trunk_x \
+        trunk_stops $trunk_stops strap_vss_x $strap_vss_x strap_vdd_x $strap_vdd_x \
+        inn_x $inn_x ibias_x $ibias_x core_x $core_x core_y $core_y]
+}
+
 # Wire the core placed at (core_x, core_y): the muxout trunk onto inp, out to the right edge
 # of a macro `width` wide, out back to inn and ibias to the right edge, both on risers at
 # inn_x and ibias_x left of the core, and en down to the bottom edge

@@ -30,23 +30,6 @@ set gates {
     {limiter top    vlim}
 }
 
-# Note the metal1 strip over each contact of a 5 V device, which make_cell reads
-# from the 1.8 V contact layers only
-proc note_strips {name} {
-    global geometry
-    set rects [read_rects $name]
-    set strips {}
-    foreach layer {mvpdiffc mvndiffc} {
-        if {[dict exists $rects $layer]} {
-            foreach r [dict get $rects $layer] {
-                lassign $r a b c d
-                lappend strips [list [expr {($a + $c) / 2}] [expr {$b - 0.06}] [expr {$d + 0.06}]]
-            }
-        }
-    }
-    set geometry($name,strips) [lsort -real -index 0 $strips]
-}
-
 # Make a 5 V device in its own guard ring, with its gate pads on one side and
 # metal1 on the ring's side toward its tie
 proc device {key side ring} {
@@ -55,7 +38,6 @@ proc device {key side ring} {
     set name [make_cell $model w $width l $length nf $count guard 1 \
         topc $top botc [expr {!$top}] viagb [expr {$ring eq "bottom" ? 100 : 0}] \
         viagt [expr {$ring eq "top" ? 100 : 0}]]
-    note_strips $name
     return $name
 }
 

@@ -26,25 +26,11 @@ load $cellname
 box 0um 0um 0um 0um
 
 lassign [leaf_size prot] prot_width row_height
-lassign [leaf_size tgate] tgate_width
 lassign [leaf_size core] core_width core_height
 
-# Channel rows, sel tracks and the muxout trunk clear of them
-set prot_x [expr {$plan(edge) + 0.4}]
-set tgate_x [channel_rows prot $prot_x $plan(edge)]
-set last_sel [sel_tracks $tgate_x]
-set tgate_right [expr {$tgate_x + $tgate_width}]
-set trunk_x [expr {max($tgate_right, $last_sel) + $plan(trunk_clear)}]
-set trunk_stops [muxout_stubs $tgate_x $trunk_x]
-
-# Core beside the rows, with the supply straps, inn and ibias between them
-set strap_vss_x [expr {$trunk_x + 1.0 + $plan(strap_gap) + $plan(strap) / 2}]
-set strap_vdd_x [expr {$strap_vss_x + $plan(strap) + $plan(strap_gap)}]
-set inn_x [expr {$strap_vdd_x + $plan(strap) / 2 + 1.0}]
-set ibias_x [expr {$inn_x + 1.0}]
-set core_x [expr {$ibias_x + 1.0}]
-set core_y $plan(bottom_band)
-place_leaf core core $core_x $core_y
+# Channel rows, sel tracks, the muxout trunk and the core beside them
+set placement [channel_and_core prot]
+dict with placement {}
 
 set pitch [expr {$row_height + $plan(row_gap)}]
 set width [expr {$core_x + $core_width + 0.5}]
