@@ -14,9 +14,9 @@ def load(name):
 
 class LeafCorners(unittest.TestCase):
     def test_leaves_carry_the_locked_corners(self):
-        print("configs: prot, prot33, tgate and both macros are judged at the locked corners, parameters included")
+        print("configs: prot, prot33, limbias, tgate and both macros are judged at the locked corners, parameters included")
         locked = load("whelkmux.limits.toml")["corner"]
-        for name in ("prot.toml", "prot33.toml", "tgate.toml", "macro.toml", "macro33.toml"):
+        for name in ("prot.toml", "prot33.toml", "limbias.toml", "tgate.toml", "macro.toml", "macro33.toml"):
             with self.subTest(config=name):
                 self.assertEqual(load(name)["corner"], locked)
 
@@ -31,24 +31,12 @@ class LeafLayouts(unittest.TestCase):
                 self.assertEqual(load(f"{name}.toml")["library"]["layout"], f"build/layout/{name}.gds")
 
     def test_variant_simulates_the_drawn_leaves(self):
-        print("configs: whelkmux33's configuration gives prot33 and tgate their built layouts")
+        print("configs: whelkmux33's configuration gives prot33, tgate and limbias their built layouts")
         cells = {cell["name"]: cell for cell in load("whelkmux33.toml")["cell"]}
-        for name in ("prot33", "tgate"):
+        for name in ("prot33", "tgate", "limbias"):
             with self.subTest(cell=name):
                 self.assertEqual(cells[name].get("layout"), f"build/layout/{name}.gds")
-        self.assertEqual(load("prot33.toml")["library"]["layout"], "build/layout/prot33.gds")
-
-
-class VariantLayouts(unittest.TestCase):
-    def test_variant_simulates_the_drawn_limbias(self):
-        print("configs: whelkmux33's configuration gives limbias its built layout")
-        cells = {cell["name"]: cell for cell in load("whelkmux33.toml")["cell"]}
-        self.assertEqual(cells["limbias"].get("layout"), "build/layout/limbias.gds")
-        self.assertEqual(load("limbias.toml")["library"]["layout"], "build/layout/limbias.gds")
-
-    def test_limbias_carries_the_locked_corners(self):
-        print("configs: limbias is judged at the locked corners, parameters included")
-        self.assertEqual(load("limbias.toml")["corner"], load("whelkmux.limits.toml")["corner"])
+                self.assertEqual(load(f"{name}.toml")["library"]["layout"], f"build/layout/{name}.gds")
 
 
 if __name__ == "__main__":
