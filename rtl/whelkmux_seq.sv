@@ -4,6 +4,9 @@ module whelkmux_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic [7:0] mask,
+    input  logic       repeat_scan,
+    input  logic       hold_on,
     input  logic [7:0] wake_cycles,
     input  logic [7:0] settle_cycles,
     input  logic       ack,
@@ -28,9 +31,14 @@ module whelkmux_seq (
     logic       start_last;
     logic       armed;
     logic [7:0] count;
-    logic [2:0] next_channel;
+    logic [7:0] scan_mask;
+    logic [2:0] target;
     logic       start_edge;
     logic       count_done;
+    logic [7:0] above;
+    logic       next_found;
+    logic [2:0] next_channel;
+    logic [2:0] first_channel;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,10 +53,25 @@ module whelkmux_seq (
     // Decode the control terms
     // start is taken on its rising edge, so a level held through reset or through a scan
     // starts nothing. A count of 0 wraps through 255 before it reaches 1 and lasts 256 cycles.
-    assign start_edge   = start && !start_last;
-    assign count_done   = count == 8'd1;
-    assign next_channel = channel + 3'd1;
-    assign busy         = en;
+    assign start_edge = start && !start_last;
+    assign count_done = count == 8'd1;
+
+    // Find the next channel of this scan, and the first channel of a new one
+    assign above = scan_mask & ~((8'd2 << channel) - 8'd1);
+
+    always_comb begin
+        next_found    = 1'b0;
+        next_channel  = 3'd0;
+        first_channel = 3'd0;
+        for (int index = 7; index >= 0; index--) begin
+            if (above[index]) begin
+                next_found   = 1'b1;
+                next_channel = 3'(index);
+            end
+            if (mask[index])
+                first_channel = 3'(index);
+        end
+    end
 
     // Step through the scan
     // Every output is its own flop, so en and sel reach the analog blocks without glitches.
@@ -58,21 +81,40 @@ module whelkmux_seq (
             start_last <= 1'b1;
             armed      <= 1'b0;
             count      <= 8'd0;
+            scan_mask  <= 8'd0;
+            target     <= 3'd0;
             en         <= 1'b0;
             sel        <= 8'd0;
             ready      <= 1'b0;
             channel    <= 3'd0;
+            busy       <= 1'b0;
         end else begin
             start_last <= start;
 
             case (phase)
+                // A buffer held on keeps its channel selected, and a start breaks from it to
+                // the first channel and counts the settle cycles, as within a scan.
                 IDLE: begin
-                    if (start_edge) begin
-                        phase   <= WAKE;
-                        en      <= 1'b1;
-                        sel     <= 8'd1;
-                        channel <= 3'd0;
-                        count   <= wake_cycles;
+                    if (start_edge && mask != 8'd0) begin
+                        busy      <= 1'b1;
+                        scan_mask <= mask;
+                        if (!en) begin
+                            phase   <= WAKE;
+                            en      <= 1'b1;
+                            sel     <= 8'd1 << first_channel;
+                            channel <= first_channel;
+                            count   <= wake_cycles;
+                        end else if (sel != 8'd1 << first_channel) begin
+                            phase  <= BREAK;
+                            sel    <= 8'd0;
+                            target <= first_channel;
+                        end else begin
+                            phase <= SETTLE;
+                            count <= settle_cycles;
+                        end
+                    end else if (!hold_on) begin
+                        en  <= 1'b0;
+                        sel <= 8'd0;
                     end
                 end
 
@@ -89,21 +131,39 @@ module whelkmux_seq (
 
                 // An ack counts only once it has been seen low during this ready, so an ack
                 // still held from the previous channel never releases the next one.
+                // After the last channel, repeat_scan starts the next scan from the mask as it is
+                // now, and with one channel in it the channel stays selected through its settle.
                 SAMPLE: begin
                     if (armed && ack) begin
                         ready <= 1'b0;
-                        sel   <= 8'd0;
-                        if (channel == 3'd7) begin
-                            phase <= IDLE;
-                            en    <= 1'b0;
+                        if (next_found) begin
+                            phase  <= BREAK;
+                            sel    <= 8'd0;
+                            target <= next_channel;
+                        end else if (repeat_scan && mask != 8'd0) begin
+                            scan_mask <= mask;
+                            if (first_channel != channel) begin
+                                phase  <= BREAK;
+                                sel    <= 8'd0;
+                                target <= first_channel;
+                            end else begin
+                                phase <= SETTLE;
+                                count <= settle_cycles;
+                            end
                         end else begin
-                            phase <= BREAK;
+                            phase <= IDLE;
+                            busy  <= 1'b0;
+                            if (!hold_on) begin
+                                en  <= 1'b0;
+                                sel <= 8'd0;
+                            end
                         end
                     end else if (count_done) begin
                         phase <= IDLE;
                         ready <= 1'b0;
                         sel   <= 8'd0;
                         en    <= 1'b0;
+                        busy  <= 1'b0;
                     end else begin
                         count <= count - 8'd1;
                         if (!ack)
@@ -113,8 +173,8 @@ module whelkmux_seq (
 
                 BREAK: begin
                     phase   <= SETTLE;
-                    sel     <= 8'd1 << next_channel;
-                    channel <= next_channel;
+                    sel     <= 8'd1 << target;
+                    channel <= target;
                     count   <= settle_cycles;
                 end
 
@@ -123,6 +183,7 @@ module whelkmux_seq (
                     ready <= 1'b0;
                     sel   <= 8'd0;
                     en    <= 1'b0;
+                    busy  <= 1'b0;
                 end
             endcase
         end
