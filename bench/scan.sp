@@ -35,10 +35,16 @@ vrst rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vstart start 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.6u {vdd} 0.601u 0
 + 17u 0 17.001u {vdd} 17.1u {vdd} 17.101u 0)
 
+* every channel, each scan on its own start, and the buffer off between scans
+xmask mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 0 count_bits count=255
+vrepeat repeat_scan 0 0
+vhold hold_on 0 0
+
 * sequencer, with wake_cycles 30 (1.5 us) and settle_cycles 20 (1 us) at 20 MHz
 xwake wake0 wake1 wake2 wake3 wake4 wake5 wake6 wake7 0 count_bits count={wake_cycles}
 xsettle settle0 settle1 settle2 settle3 settle4 settle5 settle6 settle7 0 count_bits count={settle_cycles}
-xseq clk rst_n start ack
+xseq clk rst_n start ack repeat_scan hold_on
++ mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7
 + wake0 wake1 wake2 wake3 wake4 wake5 wake6 wake7
 + settle0 settle1 settle2 settle3 settle4 settle5 settle6 settle7
 + en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ready busy channel0 channel1 channel2

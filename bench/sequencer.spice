@@ -1,9 +1,10 @@
 * Sequencer co-simulation and ADC control
 
 * co-simulated sequencer with kit drivers on its outputs
-* Bits go in ascending order on the ports (wake0 is the least significant). The d_cosim
+* Bits go in ascending order on the ports (mask0 and wake0 are the least significant). The d_cosim
 * vectors list each bus from its top bit down, as the wrapper packs them.
-.subckt seq_cosim clk rst_n start ack
+.subckt seq_cosim clk rst_n start ack repeat_scan hold_on
++ mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7
 + wake0 wake1 wake2 wake3 wake4 wake5 wake6 wake7
 + settle0 settle1 settle2 settle3 settle4 settle5 settle6 settle7
 + en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ready busy channel0 channel1 channel2
@@ -13,19 +14,23 @@
 * The clock bridge is faster than the data bridge. An input that crosses together with
 * clk therefore reaches the logic after the edge, as a flop launched by that edge would.
 aclock [%vd(clk vss)] [dclk] clock_in
-ainputs [%vd(rst_n vss) %vd(start vss) %vd(ack vss)
+ainputs [%vd(rst_n vss) %vd(start vss) %vd(ack vss) %vd(repeat_scan vss) %vd(hold_on vss)
++ %vd(mask7 vss) %vd(mask6 vss) %vd(mask5 vss) %vd(mask4 vss)
++ %vd(mask3 vss) %vd(mask2 vss) %vd(mask1 vss) %vd(mask0 vss)
 + %vd(wake7 vss) %vd(wake6 vss) %vd(wake5 vss) %vd(wake4 vss)
 + %vd(wake3 vss) %vd(wake2 vss) %vd(wake1 vss) %vd(wake0 vss)
 + %vd(settle7 vss) %vd(settle6 vss) %vd(settle5 vss) %vd(settle4 vss)
 + %vd(settle3 vss) %vd(settle2 vss) %vd(settle1 vss) %vd(settle0 vss)]
-+ [drst_n dstart dack dwake7 dwake6 dwake5 dwake4 dwake3 dwake2 dwake1 dwake0
++ [drst_n dstart dack drepeat_scan dhold_on dmask7 dmask6 dmask5 dmask4 dmask3 dmask2 dmask1 dmask0
++ dwake7 dwake6 dwake5 dwake4 dwake3 dwake2 dwake1 dwake0
 + dsettle7 dsettle6 dsettle5 dsettle4 dsettle3 dsettle2 dsettle1 dsettle0] data_in
 .model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model data_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * run the logic
 * The output delay stands for the clock-to-output time of a sky130_fd_sc_hd__dfrtp_1 at tt.
-alogic [dclk drst_n dstart dack dwake7 dwake6 dwake5 dwake4 dwake3 dwake2 dwake1 dwake0
+alogic [dclk drst_n dstart dack drepeat_scan dhold_on dmask7 dmask6 dmask5 dmask4 dmask3 dmask2 dmask1 dmask0
++ dwake7 dwake6 dwake5 dwake4 dwake3 dwake2 dwake1 dwake0
 + dsettle7 dsettle6 dsettle5 dsettle4 dsettle3 dsettle2 dsettle1 dsettle0]
 + [den dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0 dready dbusy dchannel2 dchannel1 dchannel0]
 + sequencer
