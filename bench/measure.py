@@ -297,6 +297,53 @@ def wake_times(time, output, ready, enable, threshold, band, window=20e-9):
     return wakes
 
 
+def selected_channels(time, ready, enable, selects, threshold):
+    """Channel selected at each rising edge of ready, which needs en high and exactly one sel high."""
+    channels = []
+    for number, (moment, _) in enumerate(rising_edges(time, ready, threshold)):
+        if value_at(time, enable, moment) < threshold:
+            raise MeasureError(f"en is low at ready {number} ({moment:g})")
+        high = [channel for channel, select in enumerate(selects) if value_at(time, select, moment) >= threshold]
+        if len(high) != 1:
+            raise MeasureError(f"{len(high)} sel lines are high at ready {number} ({moment:g}), expected one")
+        channels.append(high[0])
+    return channels
+
+
+def check_order(channels, order):
+    """Fail unless the channels at the readies are those of `order`, one for one."""
+    if len(channels) != len(order):
+        raise MeasureError(f"ready rose {len(channels)} times, expected {len(order)}")
+    for number, (channel, expected) in enumerate(zip(channels, order)):
+        if channel != expected:
+            raise MeasureError(f"ready {number} came on channel {channel}, expected channel {expected}")
+
+
+def check_wakes(time, enable, wakes, threshold):
+    """Fail unless en rises exactly `wakes` times and is low at the end of the run.
+
+    A buffer held on between two scans is not woken again, so the count tells a held buffer
+    from one that was powered down and woken.
+    """
+    rises = rising_edges(time, enable, threshold)
+    if len(rises) != wakes:
+        raise MeasureError(f"en rose {len(rises)} times, expected {wakes}")
+    if enable[-1] >= threshold:
+        raise MeasureError(f"en is still high at the end of the run ({time[-1]:g}), so the buffer never powered down")
+
+
+def parse_order(text, channels):
+    """Channel indices from a comma-separated list, each below `channels`."""
+    try:
+        order = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"--order {text}: not a list of channel indices")
+    for channel in order:
+        if not 0 <= channel < channels:
+            raise MeasureError(f"--order names channel {channel}, but --levels gives {channels}")
+    return order
+
+
 def sense_thresholds(time, vdd, vlim, level):
     """vdd where the limiter bias is released on the way up and held again on the way down.
 
@@ -590,6 +637,15 @@ def worst_stress(devices, time, voltages, source="the run"):
     return worst
 
 
+def logic_threshold(threshold):
+    """The given logic threshold, or half of the corner's supply."""
+    if threshold is not None:
+        return threshold
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("no --threshold and no SIGNOFF_VDD to take half of")
+    return float(os.environ["SIGNOFF_VDD"]) / 2
+
+
 def run_folder_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
@@ -616,6 +672,15 @@ def main(argv=None):
     scan.add_argument("--threshold", type=float, help="ready and ack threshold (default: half of SIGNOFF_VDD)")
     scan.add_argument("--sample-delay", type=float, default=5e-9,
                       help="time from the rising edge of ack to the held sample (default 5 ns)")
+
+    modes = commands.add_parser("modes", help="errors at ready and of each held sample, channel by channel")
+    modes.add_argument("data", help="time, out, ready, ack, the held sample, en and sel0 to sel7, in that order")
+    modes.add_argument("--levels", required=True, help="level of each of the eight channels, comma separated")
+    modes.add_argument("--order", required=True, help="channel of each sample, comma separated")
+    modes.add_argument("--wakes", type=int, required=True, help="times that en rises")
+    modes.add_argument("--threshold", type=float, help="logic threshold (default: half of SIGNOFF_VDD)")
+    modes.add_argument("--sample-delay", type=float, default=5e-9,
+                       help="time from the rising edge of ack to the held sample (default 5 ns)")
 
     sense = commands.add_parser("sense", help="vdd where the limiter bias is released and held again")
     sense.add_argument("data", help="time, vdd and vlim")
@@ -655,17 +720,33 @@ def main(argv=None):
         elif arguments.command == "scan":
             time, output, ready, ack, held = read_table(run_folder_path(arguments.data), 5)
             levels = [float(level) for level in arguments.levels.split(",")] * arguments.repeat
-            threshold = arguments.threshold
-            if threshold is None:
-                if "SIGNOFF_VDD" not in os.environ:
-                    raise MeasureError("no --threshold and no SIGNOFF_VDD to take half of")
-                threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+            threshold = logic_threshold(arguments.threshold)
             errors = ready_errors(time, output, ready, levels, threshold)
             for number, error in enumerate(errors):
                 print(f"note: ready {number} error {error * 1e3:+.3f} mV")
             held_errors = sample_errors(time, ready, ack, held, levels, threshold, arguments.sample_delay)
             for number, error in enumerate(held_errors):
                 print(f"note: sample {number} error {error * 1e3:+.3f} mV")
+            print(f"worst_error_mv = {max(abs(error) for error in errors) * 1e3:.4g}")
+            print(f"sample_error_mv = {max(abs(error) for error in held_errors) * 1e3:.4g}")
+
+        elif arguments.command == "modes":
+            time, output, ready, ack, held, enable, *selects = read_table(run_folder_path(arguments.data), 14)
+            channel_levels = [float(level) for level in arguments.levels.split(",")]
+            if len(channel_levels) != 8:
+                raise MeasureError(f"--levels gives {len(channel_levels)} levels, expected 8")
+            order = parse_order(arguments.order, len(channel_levels))
+            levels = [channel_levels[channel] for channel in order]
+            threshold = logic_threshold(arguments.threshold)
+
+            # check the sequence, then measure each sample against its own channel
+            check_order(selected_channels(time, ready, enable, selects, threshold), order)
+            check_wakes(time, enable, arguments.wakes, threshold)
+            errors = ready_errors(time, output, ready, levels, threshold)
+            held_errors = sample_errors(time, ready, ack, held, levels, threshold, arguments.sample_delay)
+            for number, (channel, error, held_error) in enumerate(zip(order, errors, held_errors)):
+                print(f"note: sample {number}, channel {channel}: error {error * 1e3:+.3f} mV at ready, "
+                      f"{held_error * 1e3:+.3f} mV held")
             print(f"worst_error_mv = {max(abs(error) for error in errors) * 1e3:.4g}")
             print(f"sample_error_mv = {max(abs(error) for error in held_errors) * 1e3:.4g}")
 

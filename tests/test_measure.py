@@ -223,6 +223,102 @@ class SampleErrors(unittest.TestCase):
             del os.environ["SIGNOFF_DIR"]
 
 
+class Modes(unittest.TestCase):
+    LEVELS = [0.15 + 0.05 * channel for channel in range(8)]
+    ORDER = [2, 5, 5]
+    ARGUMENTS = ["--threshold", "0.9", "--wakes", "1", "--levels", ",".join(f"{level:g}" for level in LEVELS)]
+
+    def run_case(self, name):
+        time, output, ready, ack, held, enable, *selects = measure.read_table(os.path.join(CASES, name), 14)
+        return time, output, ready, ack, held, enable, selects
+
+    def command(self, name, *extra):
+        """Exit status and printed lines of the modes command on one case."""
+        printed = io.StringIO()
+        os.environ["SIGNOFF_DIR"] = CASES
+        try:
+            with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
+                status = measure.main(["modes", name] + self.ARGUMENTS + list(extra))
+        finally:
+            del os.environ["SIGNOFF_DIR"]
+        return status, printed.getvalue()
+
+    def test_channels_at_each_ready(self):
+        print("modes: the channel at each ready is read from sel, with en high")
+        time, _, ready, _, _, enable, selects = self.run_case("modes_three_samples.txt")
+        channels = measure.selected_channels(time, ready, enable, selects, 0.9)
+        self.assertEqual(channels, self.ORDER)
+        measure.check_order(channels, self.ORDER)
+
+    def test_errors_against_each_channel(self):
+        print("modes: errors at ready and held, each against its own channel's level")
+        time, output, ready, ack, held, _, _ = self.run_case("modes_three_samples.txt")
+        levels = [self.LEVELS[channel] for channel in self.ORDER]
+        errors = measure.ready_errors(time, output, ready, levels, 0.9)
+        held_errors = measure.sample_errors(time, ready, ack, held, levels, 0.9, 5e-9)
+        for error, expected in zip(errors, (0.0004, -0.0009, 0.0006)):
+            self.assertAlmostEqual(error, expected, places=9)
+        for error, expected in zip(held_errors, (-0.002, 0.003, -0.0015)):
+            self.assertAlmostEqual(error, expected, places=9)
+
+    def test_wrong_order_or_count_fails(self):
+        print("modes: a wrong channel, a missing or an extra ready fails")
+        for order in ([2, 4, 5], [5, 5, 2], [2, 5], [2, 5, 5, 5]):
+            with self.subTest(order=order), self.assertRaises(measure.MeasureError):
+                measure.check_order(self.ORDER, order)
+
+    def test_wrong_channel_case_fails(self):
+        print("modes: a run that takes channel 4 where channel 5 was due fails")
+        time, _, ready, _, _, enable, selects = self.run_case("modes_wrong_channel.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.check_order(measure.selected_channels(time, ready, enable, selects, 0.9), self.ORDER)
+
+    def test_missing_ack_fails(self):
+        print("modes: a run whose third sample is never taken fails on its ack count")
+        time, _, ready, ack, held, enable, selects = self.run_case("modes_missing_ack.txt")
+        measure.check_order(measure.selected_channels(time, ready, enable, selects, 0.9), self.ORDER)
+        levels = [self.LEVELS[channel] for channel in self.ORDER]
+        with self.assertRaises(measure.MeasureError):
+            measure.sample_errors(time, ready, ack, held, levels, 0.9, 5e-9)
+
+    def test_no_single_sel_or_en_low_fails(self):
+        print("modes: two sel lines, none, or en low at a ready fails")
+        time, _, ready, _, _, enable, selects = self.run_case("modes_three_samples.txt")
+        both = [list(select) for select in selects]
+        both[3] = list(both[2])
+        none = [[0.0] * len(time) for _ in selects]
+        for case_enable, case_selects in ((enable, both), (enable, none), ([0.0] * len(time), selects)):
+            with self.assertRaises(measure.MeasureError):
+                measure.selected_channels(time, ready, case_enable, case_selects, 0.9)
+
+    def test_wake_count_and_power_down(self):
+        print("modes: en must rise the given number of times and end low")
+        time, _, _, _, _, enable, _ = self.run_case("modes_three_samples.txt")
+        measure.check_wakes(time, enable, 1, 0.9)
+        with self.assertRaisesRegex(measure.MeasureError, "rose 1 times"):
+            measure.check_wakes(time, enable, 2, 0.9)
+
+        # keep en high from 1 us on, so that it rises once and never falls
+        held_on = [1.8 if moment >= 1e-6 else value for moment, value in zip(time, enable)]
+        with self.assertRaisesRegex(measure.MeasureError, "still high"):
+            measure.check_wakes(time, held_on, 1, 0.9)
+
+    def test_command_prints_both_figures(self):
+        print("modes: the command prints both figures and fails on a wrong count, channel or file")
+        status, printed = self.command("modes_three_samples.txt", "--order", "2,5,5")
+        self.assertEqual(status, 0)
+        self.assertIn("worst_error_mv = 0.9\n", printed)
+        self.assertIn("sample_error_mv = 3\n", printed)
+        for name, order in (("modes_three_samples.txt", "2,5"), ("modes_three_samples.txt", "2,5,5,5"),
+                            ("modes_three_samples.txt", "2,5,8"), ("modes_three_samples.txt", "2,five,5"),
+                            ("modes_wrong_channel.txt", "2,5,5"), ("modes_missing_ack.txt", "2,5,5"),
+                            ("scan_two_channels.txt", "2,5,5"), ("absent.txt", "2,5,5")):
+            with self.subTest(name=name, order=order):
+                self.assertEqual(self.command(name, "--order", order)[0], 1)
+        self.assertEqual(self.command("modes_three_samples.txt", "--order", "2,5,5", "--wakes", "2")[0], 1)
+        self.assertEqual(self.command("modes_three_samples.txt", "--order", "2,5,5", "--levels", "0.2,0.5")[0], 1)
+
+
 def piecewise(stop, step, pieces):
     """Samples of a signal made of (start time, function of time) pieces, each to the next."""
     time, value = [], []
