@@ -189,6 +189,69 @@ def plot_budget(folder, label, path):
     plt.close(figure)
 
 
+def printed_figures(log, names):
+    """Figures that a bench's post script printed once each, by name."""
+    if not os.path.isfile(log):
+        raise PlotError(f"{log}: no such file")
+    with open(log) as handle:
+        text = handle.read()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise PlotError(f"{log}: {len(found)} lines for {name}, expected 1")
+        figures[name] = float(found[0])
+    return figures
+
+
+def plot_modes(folder, label, path, corner):
+    run = os.path.join(folder, "spec", "modes", corner)
+    time, output, ready, ack, held, enable, *selects = measure.read_table(os.path.join(run, "modes.txt"), 14)
+    figures = printed_figures(os.path.join(run, "post.log"), ("worst_error_mv", "sample_error_mv"))
+    threshold = max(enable) / 2
+    shown = [moment * 1e6 for moment in time]
+
+    # selected channel, with no line while en is low or no sel is high
+    channel = []
+    for index in range(len(time)):
+        high = [number for number, select in enumerate(selects) if select[index] >= threshold]
+        channel.append(high[0] if enable[index] >= threshold and len(high) == 1 else math.nan)
+
+    figure, (out_axes, channel_axes, logic_axes) = plt.subplots(
+        3, 1, figsize=(7.2, 5.6), sharex=True, gridspec_kw={"height_ratios": (3, 1.6, 1.2)})
+    out_axes.plot(shown, output, color="tab:blue", linewidth=0.7, label="out")
+    out_axes.plot(shown, held, color="tab:orange", linewidth=0.5, alpha=0.7, label="held sample")
+    for moment, _ in measure.rising_edges(time, ready, threshold):
+        out_axes.plot(moment * 1e6, measure.value_at(time, output, moment), "o", color="tab:green", markersize=3)
+    out_axes.set_ylim(-0.05, 0.85)
+    out_axes.set_ylabel("voltage (V)")
+    out_axes.set_title(f"Scan modes at {corner}: worst error {figures['worst_error_mv']:.3g} mV at ready "
+                       f"(dots), {figures['sample_error_mv']:.3g} mV held")
+    out_axes.legend(fontsize=7, loc="upper left", ncol=2)
+
+    channel_axes.plot(shown, channel, color="tab:purple", drawstyle="steps-post")
+    channel_axes.fill_between(shown, -0.5, 7.5, where=[value >= threshold for value in enable],
+                              color="0.9", step="post", label="en high")
+    channel_axes.set_ylim(-0.5, 7.5)
+    channel_axes.set_yticks(range(0, 8))
+    channel_axes.tick_params(axis="y", labelsize=7)
+    channel_axes.set_ylabel("sel")
+    channel_axes.legend(fontsize=7, loc="upper right")
+
+    logic_axes.plot(shown, [1.2 + value / max(enable) for value in ready], color="tab:green", label="ready")
+    logic_axes.plot(shown, [value / max(enable) for value in ack], color="tab:red", label="ack")
+    logic_axes.set_yticks([])
+    logic_axes.set_ylim(-0.2, 2.4)
+    logic_axes.set_xlabel("time (us)")
+    logic_axes.legend(fontsize=7, loc="upper right", ncol=2)
+    for axes in (out_axes, channel_axes, logic_axes):
+        axes.grid(linewidth=0.3)
+    footer(figure, label)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from finished signoff runs")
     parser.add_argument("--channel", default="build/signoff/whelkmux", help="folder of the channel's run")
@@ -196,6 +259,7 @@ def main():
     parser.add_argument("--stamp", default="build/plots/commit.txt",
                         help="commit of the tree that the runs were made on, written before them")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--modes-corner", default="tt", help="corner of the scan modes' plot")
     arguments = parser.parse_args()
 
     try:
@@ -211,6 +275,9 @@ def main():
             path = os.path.join(arguments.out, f"{name}.png")
             print(f"plots: {path}")
             function(folder, label, path)
+        path = os.path.join(arguments.out, "modes.png")
+        print(f"plots: {path}")
+        plot_modes(arguments.channel, channel, path, arguments.modes_corner)
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
