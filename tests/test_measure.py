@@ -454,9 +454,6 @@ class Files(unittest.TestCase):
                 del os.environ["SIGNOFF_DIR"]
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 def neighbour_sweep(bend_at, slope, direction=1.0, inner_gain=0.5, pin_resistance=10e3):
     """A sweep of the off input with the selected channel bending away above `bend_at`."""
@@ -572,3 +569,7 @@ class Neighbour(unittest.TestCase):
             for path in (os.path.join(folder, "absent.txt"), garbled):
                 with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
                     self.assertEqual(measure.main(["neighbour", path]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
