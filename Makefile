@@ -153,17 +153,32 @@ build/sizing/report.txt: sizing/gmid.py
 # end of sizing
 
 # crossings and mismatch, outside CI
-.PHONY: crossings mismatch
-crossings: netlists cosim
-	signoff run crossings/crossings.toml
-	$(PYTHON) crossings/report.py crossings crossings/crossings.toml build/signoff/crossings doc/crossings.rst
-	signoff run crossings/crossings33.toml
-	$(PYTHON) crossings/report.py crossings crossings/crossings33.toml build/signoff/crossings33 doc/crossings33.rst \
-		--title 'Crossings of whelkmux33'
+# SIGNOFF_JOBS caps the cores of each run (make crossings SIGNOFF_JOBS=3), and empty leaves signoff's default.
+SIGNOFF_JOBS ?=
+SIGNOFF_RUN = signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS) )
 
-mismatch: netlists cosim
-	signoff run crossings/mismatch.toml
-	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst
+# commit and date of a run, which its page names
+RUN_STAMP = { ( git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with changes" ) \
+	| paste -sd' '; date -u +%F; }
+
+.PHONY: crossings mismatch
+crossings: netlists cosim layout
+	mkdir -p build/stamps
+	$(RUN_STAMP) > build/stamps/crossings.txt
+	$(SIGNOFF_RUN)crossings/crossings.toml
+	$(PYTHON) crossings/report.py crossings crossings/crossings.toml build/signoff/crossings doc/crossings.rst \
+		--stamp build/stamps/crossings.txt
+	$(RUN_STAMP) > build/stamps/crossings33.txt
+	$(SIGNOFF_RUN)crossings/crossings33.toml
+	$(PYTHON) crossings/report.py crossings crossings/crossings33.toml build/signoff/crossings33 doc/crossings33.rst \
+		--stamp build/stamps/crossings33.txt --title 'Crossings of whelkmux33'
+
+mismatch: netlists cosim layout
+	mkdir -p build/stamps
+	$(RUN_STAMP) > build/stamps/mismatch.txt
+	$(SIGNOFF_RUN)crossings/mismatch.toml
+	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst \
+		--stamp build/stamps/mismatch.txt
 
 # ADC contract figures, outside CI
 # Runs the scan, wakeup and change benches at four corners (37 runs) three at a time into build/contract.
@@ -201,11 +216,11 @@ NOISE_RUNS := build/signoff/whelkmux.sim.noise/spec/noise
 noise: netlists layout
 	rm -rf build/noise
 	mkdir -p build/noise
-	( git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with changes" ) \
-		| paste -sd' ' > build/noise/commit.txt
+	$(RUN_STAMP) > build/noise/stamp.txt
 	for corner in $(NOISE_CORNERS); do \
 		signoff sim signoff/whelkmux.toml noise --corner $$corner || exit 1; \
 		cp $(NOISE_RUNS)/$$corner/command.log build/noise/$$corner.log || exit 1; \
+		cp $(NOISE_RUNS)/$$corner/cells.spice build/noise/$$corner.cells.spice || exit 1; \
 	done
 	$(PYTHON) model/noise_table.py build/noise doc/noise.rst
 # end of noise split
