@@ -157,28 +157,30 @@ build/sizing/report.txt: sizing/gmid.py
 SIGNOFF_JOBS ?=
 SIGNOFF_RUN = signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS) )
 
-# commit and date of a run, which its page names
-RUN_STAMP = { ( git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with changes" ) \
-	| paste -sd' '; date -u +%F; }
+# Commit and date of a run, which its page names. Changes under doc/ are left out, since no
+# run reads them and each page is written there before the next run starts.
+RUN_STAMP = { ( git rev-parse --short HEAD; git status --porcelain --untracked-files=no -- . ':(exclude)doc' \
+	| grep -q . && echo "with changes" ) | paste -sd' '; date -u +%F; }
 
+# A run that ends SIGNOFF FAIL still writes its page, which lists the misses, and then stops make.
 .PHONY: crossings mismatch
 crossings: netlists cosim layout
 	mkdir -p build/stamps
 	$(RUN_STAMP) > build/stamps/crossings.txt
-	$(SIGNOFF_RUN)crossings/crossings.toml
-	$(PYTHON) crossings/report.py crossings crossings/crossings.toml build/signoff/crossings doc/crossings.rst \
-		--stamp build/stamps/crossings.txt
+	$(SIGNOFF_RUN)crossings/crossings.toml; status=$$?; test $$status -le 1 && \
+		$(PYTHON) crossings/report.py crossings crossings/crossings.toml build/signoff/crossings doc/crossings.rst \
+		--stamp build/stamps/crossings.txt && exit $$status
 	$(RUN_STAMP) > build/stamps/crossings33.txt
-	$(SIGNOFF_RUN)crossings/crossings33.toml
-	$(PYTHON) crossings/report.py crossings crossings/crossings33.toml build/signoff/crossings33 doc/crossings33.rst \
-		--stamp build/stamps/crossings33.txt --title 'Crossings of whelkmux33'
+	$(SIGNOFF_RUN)crossings/crossings33.toml; status=$$?; test $$status -le 1 && \
+		$(PYTHON) crossings/report.py crossings crossings/crossings33.toml build/signoff/crossings33 doc/crossings33.rst \
+		--stamp build/stamps/crossings33.txt --title 'Crossings of whelkmux33' && exit $$status
 
 mismatch: netlists cosim layout
 	mkdir -p build/stamps
 	$(RUN_STAMP) > build/stamps/mismatch.txt
-	$(SIGNOFF_RUN)crossings/mismatch.toml
-	$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst \
-		--stamp build/stamps/mismatch.txt
+	$(SIGNOFF_RUN)crossings/mismatch.toml; status=$$?; test $$status -le 1 && \
+		$(PYTHON) crossings/report.py mismatch crossings/mismatch.toml build/signoff/mismatch doc/mismatch.rst \
+		--stamp build/stamps/mismatch.txt && exit $$status
 
 # ADC contract figures, outside CI
 # Runs the scan, wakeup and change benches at four corners (37 runs) three at a time into build/contract.
