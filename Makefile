@@ -205,7 +205,7 @@ plots: all
 	test -x $(PLOT_PYTHON) || { $(PYTHON) -m venv build/plots/venv && build/plots/venv/bin/pip install -q matplotlib; }
 	( git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with changes" ) \
 		| paste -sd' ' > build/plots/commit.txt
-	signoff run signoff/whelkmux.toml
+	$(SIGNOFF_RUN)signoff/whelkmux.toml
 	$(MAKE) mismatch
 	$(PLOT_PYTHON) doc/plots/plots.py
 # end of datasheet plots

@@ -17,7 +17,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "model"))
 import measure  # noqa: E402
+from provenance import ProvenanceError, merge_views  # noqa: E402
 
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 WAKE_START = 3e-6
@@ -43,6 +45,16 @@ def run_label(folder, config, view, stamp):
     when = subprocess.run(["date", "-r", report, "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
     return (f"signoff run {config} (signoff {verdict['version']}, {verdict['verdict']}), "
             f"commit {commit}, {when}, {view}")
+
+
+def run_view(folder):
+    """Which cells a run simulated from their extraction, read from the netlist of each of its runs."""
+    netlists = sorted(glob.glob(os.path.join(folder, "spec", "**", "cells.spice"), recursive=True))
+    if not netlists:
+        raise PlotError(f"{folder} holds no run netlists, so the view of the run is not known")
+    views = merge_views(netlists)
+    extracted = sorted(cell for cell, view in views.items() if view == "extraction")
+    return f"extracted {', '.join(extracted)}" if extracted else "schematic"
 
 
 def footer(figure, label):
@@ -263,8 +275,9 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        channel = run_label(arguments.channel, "signoff/whelkmux.toml", "extracted core", arguments.stamp)
-        mismatch = run_label(arguments.mismatch, "crossings/mismatch.toml", "schematic", arguments.stamp)
+        channel = run_label(arguments.channel, "signoff/whelkmux.toml", run_view(arguments.channel), arguments.stamp)
+        mismatch = run_label(arguments.mismatch, "crossings/mismatch.toml", run_view(arguments.mismatch),
+                             arguments.stamp)
 
         # draw each plot
         for name, function, folder, label in (
@@ -278,7 +291,7 @@ def main():
         path = os.path.join(arguments.out, "modes.png")
         print(f"plots: {path}")
         plot_modes(arguments.channel, channel, path, arguments.modes_corner)
-    except (PlotError, measure.MeasureError) as error:
+    except (PlotError, ProvenanceError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
