@@ -10,6 +10,9 @@ module whelkmux_seq_reset_test;
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
+    logic [7:0]  mask = 8'hff;
+    logic        repeat_scan = 1'b0;
+    logic        hold_on = 1'b0;
     logic        ack = 1'b0;
     logic [7:0]  wake_cycles = 8'd30;
     logic [7:0]  settle_cycles = 8'd20;
@@ -22,7 +25,7 @@ module whelkmux_seq_reset_test;
     logic [13:0] unknown = 14'd0;
 
     whelkmux_seq dut (
-        .clk, .rst_n, .start, .wake_cycles, .settle_cycles, .ack,
+        .clk, .rst_n, .start, .mask, .repeat_scan, .hold_on, .wake_cycles, .settle_cycles, .ack,
         .en, .sel, .ready, .channel, .busy
     );
 
@@ -62,6 +65,24 @@ module whelkmux_seq_reset_test;
         #(clock_period / 10.0) rst_n = 1'b1;
         clock(4);
         check_outputs("four clock edges after release", 1'b1);
+
+        // Reset a repeated scan with hold_on high, and release it with both still high
+        mask        = 8'b1000_0001;
+        repeat_scan = 1'b1;
+        hold_on     = 1'b1;
+        #(clock_period / 10.0) start = 1'b1;
+        clock(2);
+        start = 1'b0;
+        clock(40);
+        check_outputs("40 clock edges into a repeated scan with hold_on", 1'b1);
+        #(clock_period / 10.0) rst_n = 1'b0;
+        #1;
+        check_outputs("reset asserted in the scan, no clock edge yet", 1'b1);
+        clock(4);
+        check_outputs("four clock edges in reset", 1'b1);
+        #(clock_period / 10.0) rst_n = 1'b1;
+        clock(4);
+        check_outputs("four clock edges after release, hold_on and repeat_scan high", 1'b1);
 
         $display("reset_unknowns = %0d", $countones(unknown));
         if (unknown != 14'd0)
