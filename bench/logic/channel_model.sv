@@ -8,13 +8,15 @@ module channel_model (
 );
 
     // Slow-corner timing
-    // Each value is the slower of ss_cold and ss_hot in the channel model's parameters, printed
-    // by the model bench of signoff run signoff/whelkmux.toml at commit 50136df on the extracted
-    // core: start level 0.539 and 0.722 V, bias start 209.8 and 118.2 ns, rising slew 4.736 and
-    // 4.779 V/us, and time constant 18.84 and 14.2 ns. The start level is the one farther from
-    // the 0.15 V input. The falling slew, 5.7 V/us or more, is faster and is not modelled.
+    // Each value is the worse of ss_cold and ss_hot in the channel model's parameters, printed by
+    // signoff sim signoff/whelkmux.toml model --corner ss_cold, and again with --corner ss_hot, at
+    // commit 046a252 on 2026-12-25 with the extracted core, prot and tgate. The bias start is taken
+    // with 0.15 V in, where out turns at 283.8 and 125.2 ns, because the wake-up is slowest with a
+    // low input (217.8 and 118.2 ns with 0.6 V in). The start level is the one farther from the
+    // 0.15 V input, 0.532 and 0.722 V with 0.6 V in. Rising slew 4.736 and 4.779 V/us, time constant
+    // 18.84 and 14.2 ns. The falling slew, 5.68 V/us or more, is faster and is not modelled.
     localparam real powerdown_level = 0.722;    // V
-    localparam real start_time      = 209.8;    // ns
+    localparam real start_time      = 283.8;    // ns
     localparam real slew_rate       = 0.004736; // V/ns
     localparam real time_constant   = 18.84;    // ns
 
