@@ -1,7 +1,7 @@
 whelkmux datasheet
 ==================
 
-whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer, built on SKY130 (sky130A) with 1.8 V devices. It drives the 2 pF sampling network of a SAR ADC from inputs of 0.15 to 0.6 V behind source impedances of up to 10 kOhm. A wake-and-scan sequencer in SystemVerilog powers the buffer up, steps through the channels break-before-make and raises ``ready`` when the selected channel has settled to within 1 mV. Between scans the buffer is powered down and draws a few nanoamperes.
+whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer, built on SKY130 (sky130A) with 1.8 V devices. It drives the 2 pF sampling network of a SAR ADC from inputs of 0.15 to 0.6 V behind source impedances of up to 10 kOhm. A wake-and-scan sequencer in SystemVerilog powers the buffer up, steps break-before-make through the channels that its mask selects, once or scan after scan, and raises ``ready`` when the selected channel has settled to within 1 mV. Between scans the buffer is powered down and draws a few nanoamperes, unless the host holds it on.
 
 Features
 --------
@@ -13,6 +13,7 @@ Features
 - 45 uA active at typical, 3.2 nA in power-down at ff, 125 C.
 - Pre-charge of the OTA's internal nodes in power-down, so every wake-up starts from the same state.
 - Programmable wake and settle counts, a held-``ack`` rule for ADCs with long conversions, and an ``ack`` timeout.
+- Scan modes: a channel mask, repeated scans (one channel sampled continuously included), and the buffer held on between scans.
 
 Block diagram
 -------------
@@ -26,7 +27,8 @@ Block diagram
                          │ sel0..sel7     │  and Rz, lvt second stage   │
    ibias ─────────────── │ ───────────────┼── bias ── precharge ────────┘
                          │                     ▲ en
-    whelkmux_seq: clk rst_n start ack ──► en sel[7:0] ready channel[2:0] busy
+    whelkmux_seq: clk rst_n start mask[7:0] repeat_scan hold_on ack
+                  ──► en sel[7:0] ready channel[2:0] busy
 
 The channel is delivered as one macro, ``whelkmux``, 122.7 um by 88.2 um with its LEF (``lef/whelkmux.lef``), shown below. Eight rows of the drawn ``prot`` (195 um2) and ``tgate`` (60 um2) lie on the left, each with its pin ``inK`` on the left edge, and the drawn ``core`` (4940 um2), which holds the OTA, its bias and the pre-charge, lies on the right. ``out`` (2 um of metal3) and ``ibias`` leave on the right edge, ``sel0`` to ``sel7`` and ``en`` on the bottom edge, and ``vdd`` and ``vss`` on metal4 columns with a pin at each end. Metal5 is free for the chip's power grid. The sequencer is a standard-cell block of its own.
 
@@ -89,12 +91,21 @@ The sequencer ``whelkmux_seq`` has these pins. Its outputs drive the channel's `
    * - ``start``
      - input
      - starts a scan on its rising edge, ignored while ``busy``
+   * - ``mask[7:0]``
+     - input
+     - channels of a scan, visited in ascending order, read at ``start`` and at the start of each repeated scan
+   * - ``repeat_scan``
+     - input
+     - high at a scan's last ``ack``: the next scan follows at once with the buffer on
+   * - ``hold_on``
+     - input
+     - high at a scan's end and while idle: the buffer stays on with its last channel selected
    * - ``wake_cycles[7:0]``
      - input
      - cycles from ``en`` to the first ``ready`` (0 means 256)
    * - ``settle_cycles[7:0]``
      - input
-     - cycles from a channel change to ``ready`` (0 means 256)
+     - cycles from a channel change, or from the ``ack`` of a channel sampled again, to ``ready`` (0 means 256)
    * - ``ack``
      - input
      - synchronous to ``clk``, the ADC holds its sample
@@ -104,9 +115,12 @@ The sequencer ``whelkmux_seq`` has these pins. Its outputs drive the channel's `
    * - ``ready``
      - output
      - the selected channel has settled
-   * - ``channel[2:0]``, ``busy``
+   * - ``channel[2:0]``
      - output
-     - channel in use, scan in progress
+     - channel in use
+   * - ``busy``
+     - output
+     - from ``start`` until the last scan ends
 
 Operating conditions
 --------------------
@@ -153,7 +167,7 @@ The figures below were simulated at four corners: tt (1.8 V, 27 C, 5 uA), ss_col
 Operation
 ---------
 
-After ``start`` the sequencer raises ``en`` and ``sel0`` on the same ``clk`` edge. The bias and the OTA start, and ``ready`` rises ``wake_cycles`` edges later. The ADC takes its sample while ``ready`` is high and raises ``ack``. On the edge at which the sequencer sees that ``ack``, it drops ``ready`` and every ``sel``. One whole cycle later it selects the next channel, and ``ready`` rises again ``settle_cycles`` edges after that. After the ``ack`` of channel 7 it drops ``en`` with ``sel``, and the channel powers down.
+After ``start`` the sequencer reads ``mask`` and raises ``en``, ``busy`` and the ``sel`` of the mask's lowest channel on the same ``clk`` edge. The bias and the OTA start, and ``ready`` rises ``wake_cycles`` edges later. The ADC takes its sample while ``ready`` is high and raises ``ack``. On the edge at which the sequencer sees that ``ack``, it drops ``ready`` and every ``sel``. One whole cycle later it selects the next channel of the mask, and ``ready`` rises again ``settle_cycles`` edges after that. After the ``ack`` of the mask's highest channel it drops ``busy`` and ``en`` with ``sel``, and the channel powers down. The diagram shows a scan with ``mask`` at 0xFF.
 
 ::
 
@@ -169,10 +183,21 @@ After ``start`` the sequencer raises ``en`` and ``sel0`` on the same ``clk`` edg
 
 The diagram has ``wake_cycles`` and ``settle_cycles`` of 3. ``ack`` is accepted only once it has been seen low on a ``clk`` edge while the current ``ready`` is high. An ADC can therefore hold ``ack`` high through a conversion longer than ``settle_cycles``, as in the diagram, and the next channel is never acknowledged by the previous channel's ``ack``. If ``ack`` does not come within 256 cycles of ``ready``, the scan ends and the channel powers down.
 
+Scan modes
+----------
+
+A scan visits only the channels whose ``mask`` bits are set, in ascending order. ``mask`` is read at ``start``, so a change during a scan takes effect at the next scan, and a ``start`` with ``mask`` at 0 starts nothing.
+
+``repeat_scan`` is read at the last ``ack`` of each scan. If it is high, the sequencer reads ``mask`` again and starts the next scan at once from its lowest channel, with ``en`` left high, through a break of one cycle and ``settle_cycles``. A break always separates two different channels, the last channel of one scan and the first of the next included. With one channel in the mask, that channel's ``sel`` stays high between samples, and each ``ready`` comes ``settle_cycles`` edges after the ``ack``. If the mask read for the next scan is 0, the scan ends as any scan ends. ``busy`` stays high from ``start`` until the last scan ends, and a ``start`` while ``busy`` is ignored.
+
+``hold_on`` is read at the end of a scan and on every idle cycle. If it is high when a scan ends, ``en`` stays high with the scan's last channel selected, so that ``out`` keeps a defined level, and only ``busy`` falls. The next ``start`` then breaks to its first channel, or keeps that channel if it is already selected, and counts ``settle_cycles`` instead of ``wake_cycles``. On the first idle cycle with ``hold_on`` low, the sequencer drops ``en`` and ``sel`` and the channel powers down. A buffer held on draws the active current (45 uA at tt), against a wake-up of ``wake_cycles`` for each scan, so it pays to hold it on only between closely spaced scans.
+
+The ``ack`` timeout ends the scan and powers the channel down in every mode, ``hold_on`` high included.
+
 Registers
 ---------
 
-The sequencer has no register file. Its two counts are inputs that the chip holds in its own registers.
+The sequencer has no register file. Its counts and mode inputs are held by the chip in its own registers.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +211,16 @@ The sequencer has no register file. Its two counts are inputs that the chip hold
      - ``clk`` cycles from ``en`` to the first ``ready``, 1 to 255, and 0 for 256
    * - ``settle_cycles[7:0]``
      - held by the chip
-     - ``clk`` cycles from the next ``sel`` to ``ready``, 1 to 255, and 0 for 256
+     - ``clk`` cycles from the next ``sel``, or from the ``ack`` of a channel sampled again, to ``ready``, 1 to 255, and 0 for 256
+   * - ``mask[7:0]``
+     - held by the chip
+     - channels of the next scan, bit K for ``inK``, read at ``start`` and at the start of each repeated scan
+   * - ``repeat_scan``
+     - held by the chip
+     - level read at each scan's last ``ack``
+   * - ``hold_on``
+     - held by the chip
+     - level read at each scan's end and on every idle cycle
 
 A count of 0 means 256, so that a cleared register never gives an unsettled sample.
 
@@ -220,6 +254,10 @@ The ADC samples ``out`` with its own switch into its 2 pF capacitor and empties 
 
 These requirements come from ``make contract`` at commit b221c53, with the extracted core and the other cells from their schematics, and ``doc/contract.rst`` gives every figure at every corner with the input at which it was worst. The buffer recovers from the kick to within 1 mV in at most 233 ns (ss_cold, 0.6 V). With 4 cycles of tracking at 20 MHz the held sample moved by up to 4.4 mV (ss_hot, 0.6 V), against 1.94 mV with 8 cycles there. With ``settle_cycles`` at 3 the error at ``ready`` after a 64 mV step is at most 0.88 mV, and at 2 it is 2.53 mV (both at ss_hot and 20 MHz, offset and gain error included). These hold for an ADC whose switch stays open while the channel changes. An ADC that closes its switch before the next ``ready`` loads the channel change with 2 pF.
 
+The contract is the same in every scan mode. A channel sampled again in a repeated scan is kicked like any other, so the tracking time holds before each of its samples, and its ``ready`` waits ``settle_cycles`` after the ``ack``.
+
+The ``modes`` testbench (``bench/modes.sp``) holds the modes to the same contract on transistors. It drives the co-simulated sequencer and the channel into the scan testbench's ADC at every corner, first scanning mask 0x5A twice with ``repeat_scan``, then sampling channel 5 alone four times with its ``sel`` held, and then starting a scan of mask 0x81 from the buffer held on channel 5, which breaks to channel 0 and counts ``settle_cycles``. Its errors at ``ready`` and of each held sample are in the table of electrical characteristics, and the plot of it is under Plots.
+
 Power-down
 ----------
 
@@ -241,7 +279,7 @@ The rule gives ``wake_cycles`` 9 and ``settle_cycles`` 6 at 20 MHz, and 20 and 1
 
 **Offset.** The offset is untrimmed. It is set by the pair's and the mirror's mismatch, with a systematic part under 1 mV. An ADC that needs better than 7.5 mV must calibrate it.
 
-**Noise.** ngspice's devices are silent in transient, so the output noise is an estimate from ``.noise`` of the channel, with channel 0 selected behind its 10 kOhm source, and not a simulated sample. It is integrated from 10 Hz to 1 GHz. The upper limit lies a decade above the frequency where the closed-loop spectrum with the 2 pF load has fallen away, and at most 1.6 % of the power lies above 100 MHz. The ADC's sampling switch, which limits a real sample to about 80 MHz (0.96 kOhm into 2 pF), is left out of the deck for that reason. Noise slower than a scan acts as a drift of the offset, and at most 0.13 % of the power lies below 10 kHz, so the figure hardly depends on the lower limit. The sources add in power. Of the 254 uV rms at tt with 0.15 V in, the sensor's 10 kOhm gives 51 uV and everything else, which is what the IP adds, gives 249 uV. Most of that comes from the OTA (214 uV, led by its mirror, its second stage and Rz) and the bias (122 uV). The protection resistor gives 16 uV and the transmission gate 11 uV. The split at each corner is in the table under the error budget and, device by device, in ``doc/noise.rst`` (run E).
+**Noise.** ngspice's devices are silent in transient, so the output noise is an estimate from ``.noise`` of the channel, with channel 0 selected behind its 10 kOhm source, and not a simulated sample. It is integrated from 10 Hz to 1 GHz. The upper limit lies a decade above the frequency where the closed-loop spectrum with the 2 pF load has fallen away, and at most 1.6 % of the power lies above 100 MHz. The ADC's sampling switch, which limits a real sample to about 80 MHz (0.96 kOhm into 2 pF), is left out of the deck for that reason. Noise slower than a scan acts as a drift of the offset, and at most 0.13 % of the power lies below 10 kHz, so the figure hardly depends on the lower limit. The sources add in power. Of the 254 uV rms at tt with 0.15 V in, the sensor's 10 kOhm gives 51 uV and everything else, which is what the IP adds, gives 248 uV. Most of that comes from the OTA (214 uV, led by its mirror, its second stage and Rz) and the bias (122 uV). The protection resistor gives 16 uV and the transmission gate 10 uV. The split at each corner is in the table under the error budget and, device by device, in ``doc/noise.rst`` (run E).
 
 Electrical characteristics
 --------------------------
@@ -265,11 +303,11 @@ Minimum and maximum are taken over the four corners, and typical is tt. Each fig
    * - H
      - ``signoff run`` of ``signoff/prot33.toml``, ``signoff/limbias.toml`` and ``signoff/macro33.toml`` at commit 131e519, each SIGNOFF PASS, on the extracted block alone.
    * - C
-     - ``signoff run crossings/mismatch.toml`` at commit 8d402d8 (``make mismatch``), on the schematic, 200 samples at tt and ss_cold.
+     - ``signoff run crossings/mismatch.toml`` at commit c89759f (``make mismatch``), 200 samples at tt and ss_cold, with ``core``, ``prot`` and ``tgate`` extracted.
    * - D
      - ``signoff sim signoff/whelkmux.toml input_cap --corner C`` at commit 3ec39e9 for each corner, with the extracted core.
    * - E
-     - ``make noise`` at commit b6b2e55, which runs ``signoff sim signoff/whelkmux.toml noise --corner C`` for each corner and writes ``doc/noise.rst``. ``core`` is the extraction, and ``prot`` and ``tgate`` are schematics with estimated wire loads.
+     - ``make noise`` at commit c89759f, which runs ``signoff sim signoff/whelkmux.toml noise --corner C`` for each corner and writes ``doc/noise.rst``. ``core``, ``prot`` and ``tgate`` are the extractions of their layouts, and the wires between them keep their estimated loads.
 
 Rows marked model come from the channel model's bench in run A, and its noise is an estimate from ``.noise``, because ngspice's devices are silent in transient.
 
@@ -357,17 +395,17 @@ Rows marked model come from the channel model's bench in run A, and its noise is
    * - Offset, mean and sigma
      - 200 samples, tt, 0.15 / 0.6 V in
      - 
-     - -0.32 / -0.39 mV, sigma 2.13 / 2.15 mV
+     - -0.05 / -0.12 mV, sigma 2.04 / 2.06 mV
      - 
      - 
-     - schematic, C
+     - extracted, C
    * - Offset, \|mean\| + 3 sigma
      - 200 samples, tt and ss_cold
-     - 6.50 mV
-     - 6.83 mV
-     - 6.83 mV
+     - 6.15 mV
+     - 6.28 mV
+     - 6.28 mV
      - 12 mV max
-     - schematic, C
+     - extracted, C
    * - Active supply current
      - ``vdd`` and ``ibias``, tt
      - 
@@ -528,7 +566,7 @@ The error budget at each corner, in mV, is the worst and the rms contribution of
 
 The budget leaves out the charge that the ADC's own switch puts on the held sample when it opens, which is most of the held-sample error of the scan testbench.
 
-The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/noise.rst`` (run E, extracted core). The protection clamps, the pre-charge and the testbench's ``en`` and ``sel`` drivers each give 1 uV or less. The row of what the IP adds holds everything but the sensor, the testbench's reference and drivers too, since they stand in for the chip's own. The IP's blocks alone give at most 2.5 uV less. ngspice integrates the spectrum in its own way, so the totals differ from the model's figures of run A by at most 0.3 %.
+The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/noise.rst`` (run E, every block extracted). The protection clamps, the pre-charge and the testbench's ``en`` and ``sel`` drivers each give 1 uV or less. The row of what the IP adds holds everything but the sensor, the testbench's reference and drivers too, since they stand in for the chip's own. The IP's blocks alone give at most 2.5 uV less. ngspice integrates the spectrum in its own way, so the totals differ from the model's figures of run A by at most 0.3 %.
 
 .. list-table::
    :header-rows: 1
@@ -540,45 +578,45 @@ The output noise by source, in uV rms with 0.15 / 0.6 V in, is taken from ``doc/
      - ss_hot
      - ff_hot
    * - Sensor, 10 kOhm
-     - 51.3 / 51.4
-     - 44.6 / 43.3
-     - 47.1 / 48.2
-     - 58.4 / 61.1
+     - 51.1 / 51.2
+     - 44.4 / 43.1
+     - 47.0 / 48.1
+     - 58.2 / 60.9
    * - Protection resistor
-     - 16.2 / 16.2
-     - 14.8 / 14.4
-     - 16.3 / 16.6
-     - 17.5 / 18.4
+     - 16.1 / 16.2
+     - 14.7 / 14.3
+     - 16.2 / 16.6
+     - 17.5 / 18.3
    * - Transmission gates
-     - 10.5 / 14.4
-     - 9.4 / 18.5
-     - 12.5 / 20.8
-     - 12.3 / 15.3
+     - 9.7 / 13.8
+     - 8.6 / 18.2
+     - 11.9 / 20.4
+     - 11.3 / 14.5
    * - OTA
-     - 214.1 / 228.2
-     - 174.1 / 181.8
-     - 223.1 / 240.5
-     - 256.8 / 284.3
+     - 214.0 / 228.0
+     - 174.1 / 181.7
+     - 223.0 / 240.4
+     - 256.7 / 284.2
    * - Bias
-     - 122.3 / 131.9
-     - 99.3 / 105.4
-     - 130.0 / 141.6
-     - 154.0 / 172.5
+     - 122.0 / 131.6
+     - 99.1 / 105.1
+     - 129.9 / 141.4
+     - 153.6 / 172.1
    * - ``ibias`` reference (testbench)
      - 25.8 / 27.9
      - 20.7 / 22.2
      - 31.0 / 33.8
-     - 36.5 / 40.8
+     - 36.4 / 40.7
    * - All but the sensor, added by the IP
-     - 248.7 / 265.9
-     - 202.3 / 212.6
-     - 260.9 / 282.4
-     - 302.4 / 335.9
+     - 248.4 / 265.6
+     - 202.1 / 212.4
+     - 260.7 / 282.2
+     - 302.1 / 335.5
    * - Total
-     - 253.9 / 270.8
-     - 207.1 / 217.0
-     - 265.1 / 286.4
-     - 308.0 / 341.4
+     - 253.6 / 270.5
+     - 206.9 / 216.7
+     - 264.9 / 286.2
+     - 307.6 / 341.0
 
 whelkmux33, inputs up to vddh
 -----------------------------
@@ -601,7 +639,7 @@ whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with 
    * - ``vddh``
      - supply
      - 3.0 to 3.6 V
-     - the chip's I/O supply, on whenever ``vdd`` is on, and no later; it may stay on while ``vdd`` is off; ``limbias`` draws up to 0.54 uA from it, active and in power-down
+     - the chip's I/O supply, on whenever ``vdd`` is on, and no later; it may stay on while ``vdd`` is off; ``limbias`` draws up to 0.54 uA from it at the four corners, active and in power-down, and 0.72 uA at ff, 125 C with ``vdd`` at 1.62 V and ``vddh`` at 3.6 V (``doc/crossings33.rst``)
    * - ``in0`` to ``in7``
      - analog input
      - 0 V to ``vddh``

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the next seven, and a review of the plan for the variant's supply sequencing and its macro added the last five. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the next seven, a review of the plan for the variant's supply sequencing and its macro added the next five, and the same review of the sequencer's scan modes added the last one. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
    * - At fs, 125 C and 1.62 V, outside the four corners, the pair's drain had 118 mV against a saturation voltage of 170 mV with 0.15 V in, and the loop gain fell to 30 dB.
      - serious
      - Second stage deep in weak inversion (200/1 um), which lowers node 1, with a wider tail and a longer pair. ``make sizing`` prints the window at the fs and sf crossings.
-     - ``make crossings`` (``doc/crossings.rst``, 53.3 dB there now against a 60 dB aim, every binding row met) and the window that ``make sizing`` prints.
+     - ``make crossings`` (``doc/crossings.rst``, 53.1 dB there now against a 60 dB aim, every binding row met) and the window that ``make sizing`` prints.
    * - Once ``core`` is drawn, every bench simulates its extraction, so a slip planted in ``ota.sch``, ``bias.sch`` or ``precharge.sch`` alone changes nothing that is simulated, and a circuit fault there would be caught, if at all, only by LVS.
      - minor
      - Each circuit fault is made in the schematic and in the layout together, so that LVS still matches and the extraction carries it: every transmission gate's pass pfet with its gate on ``sel`` instead of ``sel_b`` (``tgate.sch`` and the gate table of ``layout/tgate.tcl``), and the mirror's output device M4 at 27 um against the 30 um of M3 (``ota.sch`` and the size table of ``layout/core.tcl``).
@@ -115,3 +115,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - minor
      - The input range stays 0 V to ``vddh``, and the datasheet gives the lowest level of an off input that keeps the selected channel within 1 mV at ff_hot, for both variants.
      - ``quiet_from_v`` of the neighbour bench in the runs of ``signoff/whelkmux.toml`` and ``signoff/whelkmux33.toml`` that the datasheet names.
+   * - If ``hold_on`` and ``repeat`` were sampled at ``start`` but acted on at a scan's end, a host that starts with ``hold_on`` high and mask 0x81 and drops it during the scan would find ``en`` and ``sel7`` still high after the scan, with ``busy`` low and no ``ready`` for the timeout to end. The buffer would draw its 44.9 uA until the next ``start``, against 3.2 nA powered down. The same split would run one more whole scan after ``repeat`` fell, and leave a repeated scan with a cleared mask "not started" with the buffer on.
+     - moderate
+     - Only ``mask`` is sampled, at ``start`` and at the start of each repeated scan. ``repeat_scan`` is read as a level at a scan's last ``ack``, ``hold_on`` as a level at a scan's end and on every idle cycle, and a repeated scan whose mask is 0 ends as any scan ends.
+     - The logic bench's cases ``hold_on_dropped_during_scan`` (mask 0x81), ``hold_on_dropped_while_idle``, ``repeat_dropped`` and ``mask_cleared_while_repeating``, and its monitor, which fails any cycle on which the buffer is on while idle after an edge that saw ``hold_on`` low (``logic_bench`` row).

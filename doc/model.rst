@@ -122,7 +122,7 @@ The rms of the sum is the root sum square of the terms' rms. Settling leaves les
 Offset against the mismatch runs
 --------------------------------
 
-The mismatch term agrees with the kit's own Monte Carlo runs. On the schematic (``signoff sim signoff/whelkmux.toml model --corner C --schematic``) the model's sigma is 2.144 and 2.167 mV at tt with 0.15 and 0.6 V in, against 2.129 and 2.146 mV over 200 samples in ``doc/mismatch.rst``, and 2.125 and 2.147 mV at ss_cold against 2.116 and 2.133 mV. On the extracted core the model's \|out - in\| + 3 sigma at tt is 6.79 and 6.93 mV, against the 6.95 and 7.12 mV that 30 samples gave at commit 8ce2500, within the 13 % scatter of a sigma from 30 samples.
+The mismatch term agrees with the kit's own Monte Carlo runs. On the schematic (``signoff sim signoff/whelkmux.toml model --corner C --schematic``) the model's sigma is 2.144 and 2.167 mV at tt with 0.15 and 0.6 V in, against 2.129 and 2.146 mV over 200 samples of the schematic (``make mismatch`` at commit 8d402d8), and 2.125 and 2.147 mV at ss_cold against 2.116 and 2.133 mV. On the extracted core the model's \|out - in\| + 3 sigma at tt is 6.79 and 6.93 mV, against the 6.95 and 7.12 mV that 30 samples gave at commit 8ce2500, within the 13 % scatter of a sigma from 30 samples. With ``core``, ``prot`` and ``tgate`` all extracted, 200 samples give a sigma of 2.04 and 2.06 mV at tt and 2.02 and 2.04 mV at ss_cold (``doc/mismatch.rst``), about 5 % under the schematic's. The model was not run again on that view, so its mismatch term is compared here with the schematic only, where it lies within 1 % of the samples.
 
 Noise
 -----

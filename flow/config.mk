@@ -9,7 +9,9 @@ export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/whelkmux_seq.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-export CORE_UTILIZATION = 40
+# Leave room for the detailed router. With the scan modes at 40 %, it needed 27 iterations
+# and 8 minutes to clear seven stubborn violations beside the pins, and at 30 % it needs four.
+export CORE_UTILIZATION = 30
 
 # slow and fast corners
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

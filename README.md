@@ -1,6 +1,6 @@
 # whelkmux
 
-whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer on SKY130 (sky130A, 1.8 V devices). It drives the 2 pF sampling capacitor of a SAR ADC in an industrial sensor hub, from a 1.62 to 1.98 V supply over -40 to 125 C, with inputs from 0.15 to 0.6 V. A SystemVerilog sequencer wakes the buffer, steps through the channels break-before-make and raises `ready` when the output has settled. Between scans the buffer is powered down, and a pre-charge holds the OTA's internal nodes so that it wakes in a fraction of a microsecond.
+whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer on SKY130 (sky130A, 1.8 V devices). It drives the 2 pF sampling capacitor of a SAR ADC in an industrial sensor hub, from a 1.62 to 1.98 V supply over -40 to 125 C, with inputs from 0.15 to 0.6 V. A SystemVerilog sequencer wakes the buffer, steps break-before-make through the channels that its mask selects, once or scan after scan, and raises `ready` when the output has settled. Between scans the buffer is powered down unless the host holds it on, and a pre-charge holds the OTA's internal nodes so that it wakes in a fraction of a microsecond.
 
 ```
  in0 ──[prot]──┐
@@ -10,7 +10,8 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
                        │ sel0..sel7     │  and Rz, lvt second stage   │
  ibias ─────────────── │ ───────────────┼── bias ── precharge ────────┘
                        │                     ▲ en
-  whelkmux_seq (SystemVerilog): clk rst_n start ack → en sel[7:0] ready channel busy
+  whelkmux_seq (SystemVerilog): clk rst_n start mask[7:0] repeat_scan hold_on ack
+                                → en sel[7:0] ready channel busy
 ```
 
 ## Results
@@ -56,7 +57,7 @@ The macro's LVS compares its flattened extraction with the SPICE levels over the
 
 An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V, and at 3.3 V it moves by 681 mV with 90 uA into the pin (`signoff sim signoff/whelkmux.toml neighbour --corner ff_hot` at commit d725162). Inputs that can reach the I/O supply need whelkmux33, below.
 
-`doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold. Both were made with the leaves and the core from their schematics, and each names its run. The DC gain's stretch goal stays in `signoff/pending` with its best figure. Only a last line of SIGNOFF PASS is signed off.
+`doc/crossings.rst` gives every bench figure at the crossings of process, supply and temperature that the four corners skip, and `doc/mismatch.rst` the offset over 200 samples at tt and ss_cold. Both were made with `core`, `prot` and `tgate` extracted, and each names its run. Every binding row holds at every crossing, and the 200 samples give at most 6.28 mV of \|mean\| + 3 sigma. The DC gain's stretch goal stays in `signoff/pending` with its best figure. Only a last line of SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -76,18 +77,30 @@ The sequencer `whelkmux_seq` has these ports.
 | `clk` | input | up to 50 MHz |
 | `rst_n` | input | asynchronous assert, synchronous release |
 | `start` | input | starts a scan on its rising edge, ignored while `busy` |
+| `mask[7:0]` | input | channels of a scan, visited in ascending order, read at `start` and at the start of each repeated scan |
+| `repeat_scan` | input | high at a scan's last `ack`: the next scan follows at once with the buffer on |
+| `hold_on` | input | high at a scan's end and while idle: the buffer stays on with its last channel selected |
 | `wake_cycles[7:0]` | input | cycles from `en` to the first `ready` (0 means 256) |
-| `settle_cycles[7:0]` | input | cycles from a channel change to `ready` (0 means 256) |
+| `settle_cycles[7:0]` | input | cycles from a channel change, or from the `ack` of a channel sampled again, to `ready` (0 means 256) |
 | `ack` | input | synchronous to `clk`, the ADC has taken its sample |
 | `en`, `sel[7:0]` | output | to the channel, `sel` all low whenever `en` is low |
 | `ready` | output | the selected channel has settled |
-| `channel[2:0]`, `busy` | output | channel in use, scan in progress |
+| `channel[2:0]` | output | channel in use |
+| `busy` | output | from `start` until the last scan ends |
 
-After `start` the sequencer raises `en` with channel 0, counts `wake_cycles` and raises `ready`. An `ack` counts only once it has been seen low while `ready` is high, so an ADC that holds `ack` through a long conversion never releases the next channel early. After the `ack` it drops `sel` for one whole cycle, selects the next channel, counts `settle_cycles` and raises `ready` again, up to channel 7, and then drops `en`. An `ack` that has not come 256 cycles after `ready` ends the scan and powers the channel down.
+After `start` the sequencer reads `mask`, raises `en` and `busy` with the lowest channel of the mask selected, counts `wake_cycles` and raises `ready`. An `ack` counts only once it has been seen low while `ready` is high, so an ADC that holds `ack` through a long conversion never releases the next channel early. After the `ack` it drops `sel` for one whole cycle, selects the next channel of the mask, counts `settle_cycles` and raises `ready` again. After the `ack` of the highest channel of the mask the scan ends, and `busy` and `en` fall. A `start` with `mask` at 0 starts nothing, and a change of `mask` during a scan takes effect at the next scan. With `mask` at 0xFF and `repeat_scan` and `hold_on` low, a scan is the plain scan of all eight channels.
+
+`repeat_scan` is read at the last `ack` of each scan. If it is high, the sequencer reads `mask` again and starts the next scan at once from its lowest channel, with `en` left high, through a break of one cycle and `settle_cycles`. If the new mask is 0, the scan ends as any scan ends. With one channel in the mask, that channel's `sel` stays high between samples and each `ready` comes `settle_cycles` after the `ack`. `busy` stays high from `start` until the last scan ends.
+
+`hold_on` is read at the end of a scan and on every idle cycle. If it is high when a scan ends, `en` stays high with the scan's last channel selected, so that `out` keeps a defined level, and only `busy` falls. The next `start` then breaks to its first channel, or keeps it if it is the channel already selected, and counts `settle_cycles` instead of `wake_cycles`. An idle cycle with `hold_on` low powers the buffer down. A buffer held on draws the active current of the channel (44.9 uA at tt), and a wake-up costs `wake_cycles`, so hold it on only between closely spaced scans.
+
+An `ack` that has not come 256 cycles after `ready` ends the scan and powers the channel down in every mode. A break always separates two different channels, the last channel of one scan and the first of the next included.
 
 ### ADC contract
 
 The ADC samples `out` with its own switch into its 2 pF capacitor, and empties the capacitor while it converts. It opens its switch only while `ready` is high, and raises `ack` on the `clk` edge at which it opens it, so `ack` means that the sample is held. When the switch closes again onto the empty capacitor, `out` dips by up to 0.52 V, so the ADC must track for the recovery time below before it samples again. The testbench's ADC converts for 30 cycles, longer than `settle_cycles` + 3, so the next `ready` rises while `ack` is still high, and the sequencer waits until it has seen `ack` low.
+
+The contract is the same in every scan mode. A channel sampled again in a repeated scan is kicked like any other, so the tracking time holds before each of its samples, and its `ready` waits `settle_cycles` after the `ack`.
 
 | Item | Requirement | Scan testbench |
 |---|---|---|
@@ -157,7 +170,7 @@ The figures below come from `signoff run signoff/whelkmux33.toml` at commit 131e
 
 The start-up with both supplies rising is slower than on the schematic (11.0 us at ss_cold), because the wiring on the start-up node in the drawn `limbias` divides the kick of its capacitor (`doc/failures.rst`).
 
-The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples about 35 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.015 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept. The row is marked out of reach in `signoff/whelkmux33.toml`, with the records of the three attempts in `signoff/attempts/`, and it stays printed as missed and in `signoff/pending`. `make crossings` ran whelkmux33's shortest benches once, at commit 3cbfd8b with every block but `core` and `tgate` from its schematic and before the supply sequencing was added, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V, and every other row held there (`doc/crossings33.rst`).
+The stress row is missed at ff_hot, and at the two crossings with `vdd` at 1.98 V (`doc/crossings33.rst`). At 1.98 V every device between the rails already sits at the limit, and when the faulted input falls back from `vddh` in 1 ns, the 1.07 V fall of `muxout` couples about 35 mV of undershoot into the `inner` node of an off input held at 0 V, which puts 2.015 V across that gate's pfet for a few nanoseconds. Three attempts on `inner`'s capacitance and the series resistor reached 1.984 V at best and were not kept. The row is marked out of reach in `signoff/whelkmux33.toml`, with the records of the three attempts in `signoff/attempts/`, and it stays printed as missed and in `signoff/pending`. `make crossings` ran whelkmux33's shortest benches at commit c89759f with `prot33`, `limbias`, `tgate` and `core` extracted, with `vddh` at 3.6 V against `vdd` at 1.62 V and 3.0 V against 1.98 V, and at fs, 125 C, 1.62 V (`doc/crossings33.rst`). The stress row is missed at the two crossings with `vdd` at 1.98 V (2.009 and 2.010 V), and every other row holds there. The largest `vddh` current there is 0.72 uA, at ff, 125 C with `vdd` at 1.62 V and `vddh` at 3.6 V.
 
 The planted fault `tests/faults/limiter_gate_on_vddh.patch` ties the limiter's gate to `vddh` instead of `vlim`, in the schematic and in the layout's gate table together, so that LVS still matches and the extraction carries it. The `neighbour_shift` row catches it at tt, ss_hot and ff_hot (492 mV at ff_hot). At ss_cold, where the off gate's pfet has its highest threshold, `inner` sits 0.40 V above `vdd` but the shift is only 0.10 mV, so only the `inner_headroom` row would see it there.
 
