@@ -256,7 +256,7 @@ These requirements come from ``make contract`` at commit b221c53, with the extra
 
 The contract is the same in every scan mode. A channel sampled again in a repeated scan is kicked like any other, so the tracking time holds before each of its samples, and its ``ready`` waits ``settle_cycles`` after the ``ack``.
 
-The ``modes`` testbench (``bench/modes.sp``) holds the modes to the same contract on transistors. It drives the co-simulated sequencer and the channel into the scan testbench's ADC at every corner, first scanning mask 0x5A twice with ``repeat_scan``, then sampling channel 5 alone four times with its ``sel`` held, and then starting a scan of mask 0x81 from the buffer held on channel 5, which breaks to channel 0 and counts ``settle_cycles``. Its errors at ``ready`` and of each held sample are in the table of electrical characteristics, and the plot of it is under Plots.
+The ``modes`` testbench (``bench/modes.sp``) holds the modes to the same contract on transistors. It drives the co-simulated sequencer and the channel into the scan testbench's ADC at every corner, first scanning mask 0x5A twice with ``repeat_scan``, then sampling channel 5 alone four times with its ``sel`` held, and then starting a scan of mask 0x81 from the buffer held on channel 5, which breaks to channel 0 and counts ``settle_cycles``. At every corner its worst error at ``ready`` and its worst held sample equal those of the plain scan (0.841 and 3.43 mV at ff_hot, run A), because the worst channels are the same ones (channel 7 at ``ready``, channel 0 held) and each sample sees the same settle count and tracking time. The plot of it at tt is under Plots.
 
 Power-down
 ----------
@@ -293,7 +293,7 @@ Minimum and maximum are taken over the four corners, and typical is tt. Each fig
    * - Run
      - What was run
    * - A
-     - ``signoff run signoff/whelkmux.toml`` at commit 61ca947, SIGNOFF PASS. ``core``, ``prot`` and ``tgate`` are the capacitance-only extractions of their layouts, the wires between the leaves keep their estimated loads, and the kit's logic cells are netlists.
+     - ``signoff run signoff/whelkmux.toml`` at commit c6d7ae4 (``make plots``), SIGNOFF PASS. ``core``, ``prot`` and ``tgate`` are the capacitance-only extractions of their layouts, the wires between the leaves keep their estimated loads, and the kit's logic cells are netlists.
    * - B
      - ``signoff run signoff/core.toml`` at commit 61ca947, SIGNOFF PASS, on the extracted core alone, at tt, ss_hot and ff_hot.
    * - F
@@ -303,7 +303,7 @@ Minimum and maximum are taken over the four corners, and typical is tt. Each fig
    * - H
      - ``signoff run`` of ``signoff/prot33.toml``, ``signoff/limbias.toml`` and ``signoff/macro33.toml`` at commit 131e519, each SIGNOFF PASS, on the extracted block alone.
    * - C
-     - ``signoff run crossings/mismatch.toml`` at commit c89759f (``make mismatch``), 200 samples at tt and ss_cold, with ``core``, ``prot`` and ``tgate`` extracted.
+     - ``signoff run crossings/mismatch.toml`` at commit c6d7ae4 (``make mismatch``, within ``make plots``), 200 samples at tt and ss_cold, with ``core``, ``prot`` and ``tgate`` extracted.
    * - D
      - ``signoff sim signoff/whelkmux.toml input_cap --corner C`` at commit 3ec39e9 for each corner, with the extracted core.
    * - E
@@ -450,6 +450,20 @@ Rows marked model come from the channel model's bench in run A, and its noise is
      - extracted, A
    * - Scan, error of each held sample
      - 8 channels, 2 scans
+     - 1.52 mV
+     - 2.24 mV
+     - 3.43 mV
+     - 12 mV max
+     - extracted, A
+   * - Scan modes, error at ``ready``
+     - ``bench/modes.sp``, 14 samples
+     - 0.287 mV
+     - 0.433 mV
+     - 0.841 mV
+     - 12 mV max
+     - extracted, A
+   * - Scan modes, error of each held sample
+     - ``bench/modes.sp``, 14 samples
      - 1.52 mV
      - 2.24 mV
      - 3.43 mV
@@ -764,12 +778,12 @@ The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so ``.noise`` th
 The sequencer
 -------------
 
-The sequencer passes its self-checking Verilator testbench, around a real-number model of the channel timed from the channel model's slow-corner parameters, with 0 failures over its nine cases, and its Icarus reset test with 0 unknown output bits (run A). It goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd at a 20 ns clock. Timed with a 5 % derate, its worst setup slack is 12.76 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.0995 ns at the fast corner (ff, -40 C, 1.95 V), with no routing or antenna violation (run A). It has 200 cells of 2094 um2, fill and taps aside, on a die of 67 by 67 um (4484 um2).
+The sequencer passes its self-checking Verilator testbench, around a real-number model of the channel timed from the channel model's slow-corner parameters, with 0 failures over its 21 cases, and its Icarus reset test with 0 unknown output bits (run A). Nine cases run the plain scan of all eight channels, and twelve the scan modes: a mask with gaps, one channel repeated with its ``sel`` held, a mask of 0, ``repeat_scan`` dropped during a scan, a mask changed during a scan, a mask cleared while repeating, ``hold_on`` dropped during a scan and while idle, a ``start`` from a buffer held on, a ``start`` while repeating, and the ``ack`` timeout while repeating and with ``hold_on``. On every cycle its monitor checks the break between two channels, the channel order against the mask that the scan read, ``busy``, ``sel`` all low while ``en`` is low, the buffer never on while idle with ``hold_on`` low, and each ``wake_cycles`` and ``settle_cycles`` count. The real-number model starts its bias after 283.8 ns, its slowest start (0.15 V in at ss_cold). The sequencer goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd at a 20 ns clock. Timed with a 5 % derate, its worst setup slack is 10.50 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.103 ns at the fast corner (ff, -40 C, 1.95 V), with no routing or antenna violation (run A). It has 360 cells of 3317 um2, fill and taps aside, on a die of 97.3 by 97.3 um (9464 um2) at 30 % utilisation.
 
 Plots
 -----
 
-Each plot was made by ``make plots`` (``doc/plots/plots.py``) and names its run in its footer.
+Each plot was drawn by ``doc/plots/plots.py`` from the runs that ``make plots`` made, and names its run in its footer.
 
 .. image:: plots/wakeup.png
    :width: 80 %
@@ -781,4 +795,7 @@ Each plot was made by ``make plots`` (``doc/plots/plots.py``) and names its run 
    :width: 80 %
 
 .. image:: plots/budget.png
+   :width: 80 %
+
+.. image:: plots/modes.png
    :width: 80 %

@@ -233,3 +233,8 @@ Wiring on the start-up node
 ---------------------------
 
 In the first drawing of ``limbias``, ``start`` ran from M3 near the top of the cell down to M25 and C1 at the bottom, and the extraction put 24 fF on it besides its coupling to ``arm``. C1's kick then lifted ``start`` to 2.2 V rather than 2.76 V at tt. That leaves M3 partly on, so the mirror does not step up, and ``vlim`` took 12.3 us to settle after ``vdd`` came up, against 3.4 us from the schematic (17.2 against 9.2 us at ss_cold). M3, M10 and M27 now share the row next to M25 and C1, which saves 5 fF and gives 11.6 us at tt and 16.7 us at ss_cold, within the release row's 20 us. Most of the remaining 19 fF lies in the devices' own layout, chiefly the poly head of M10's 20 um gate and the coupling between M25's interleaved strips, so the drawn cell keeps the smaller margin. On the same extraction a 9 um square C1 would give 13.3 us at ss_cold.
+
+Routing the sequencer with its scan modes
+-----------------------------------------
+
+The mask, ``repeat_scan`` and ``hold_on`` took the sequencer from 200 to 360 cells and from 20 to 30 input bits. At the flow's 40 % core utilisation the detailed router left seven violations beside the pins after its third iteration, and needed 27 iterations and 8.5 minutes to clear them. The flow ended clean, but a result reached on the router's 27th try is too close to a failure for a check that runs on every commit. At 30 % the die grows from 84.5 to 97.3 um square, and the router clears every violation in four iterations and the whole flow took 1 minute 43 seconds (``python3 flow/run.py``, two cores).

@@ -47,11 +47,14 @@ def run_label(folder, config, view, stamp):
             f"commit {commit}, {when}, {view}")
 
 
-def run_view(folder):
-    """Which cells a run simulated from their extraction, read from the netlist of each of its runs."""
-    netlists = sorted(glob.glob(os.path.join(folder, "spec", "**", "cells.spice"), recursive=True))
-    if not netlists:
-        raise PlotError(f"{folder} holds no run netlists, so the view of the run is not known")
+def run_view(folder, benches):
+    """Which cells the plotted benches of a run simulated from their extraction, read from their netlists."""
+    netlists = []
+    for bench in benches:
+        found = sorted(glob.glob(os.path.join(folder, "spec", bench, "**", "cells.spice"), recursive=True))
+        if not found:
+            raise PlotError(f"{folder} holds no netlist of the {bench} bench, so the view of the run is not known")
+        netlists += found
     views = merge_views(netlists)
     extracted = sorted(cell for cell, view in views.items() if view == "extraction")
     return f"extracted {', '.join(extracted)}" if extracted else "schematic"
@@ -275,8 +278,9 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        channel = run_label(arguments.channel, "signoff/whelkmux.toml", run_view(arguments.channel), arguments.stamp)
-        mismatch = run_label(arguments.mismatch, "crossings/mismatch.toml", run_view(arguments.mismatch),
+        channel = run_label(arguments.channel, "signoff/whelkmux.toml",
+                            run_view(arguments.channel, ("wakeup", "loop", "model", "modes")), arguments.stamp)
+        mismatch = run_label(arguments.mismatch, "crossings/mismatch.toml", run_view(arguments.mismatch, ("offset",)),
                              arguments.stamp)
 
         # draw each plot

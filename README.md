@@ -16,7 +16,7 @@ whelkmux is an 8-input analog multiplexer with a duty-cycled unity-gain buffer o
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25 at commit 61ca947, which ended SIGNOFF PASS. Every analog block of the channel is simulated from Magic's capacitance-only extraction of its layout: `core` (ota, bias and pre-charge), `prot` and `tgate`. The wires between the leaves, which only the macro draws, keep their estimated loads (`spice/wire_loads.spice`), and the kit's logic cells that drive the controls are simulated from their netlists. signoff therefore labels the rows "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
+The figures below come from one whole run of `signoff run signoff/whelkmux.toml` in ngspice 45 on 2026-12-25 at commit c6d7ae4 (by `make plots`), which ended SIGNOFF PASS. Every analog block of the channel is simulated from Magic's capacitance-only extraction of its layout: `core` (ota, bias and pre-charge), `prot` and `tgate`. The wires between the leaves, which only the macro draws, keep their estimated loads (`spice/wire_loads.spice`), and the kit's logic cells that drive the controls are simulated from their netlists. signoff therefore labels the rows "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -33,12 +33,14 @@ The figures below come from one whole run of `signoff run signoff/whelkmux.toml`
 | Leakage into an off input at 0.6 V | at most 100 nA | | | | 0.22 nA |
 | Scan of eight channels, worst error at `ready` | at most 12 mV | 0.433 mV | 0.287 mV | 0.561 mV | 0.841 mV |
 | Scan of eight channels, error of each held sample | at most 12 mV | 2.24 mV | 1.52 mV | 1.94 mV | 3.43 mV |
+| Scan modes, worst error at `ready` | at most 12 mV | 0.433 mV | 0.287 mV | 0.561 mV | 0.841 mV |
+| Scan modes, error of each held sample | at most 12 mV | 2.24 mV | 1.52 mV | 1.94 mV | 3.43 mV |
 | Open-loop DC gain (stretch), vin 0.15 V | at least 80 dB | 67.9 dB | 69.1 dB | 65.3 dB | 63.2 dB |
 | Channel model's wake-up against the transistors, 0.6 V in | at most 15 % | 4.34 % | 1.80 % | 1.57 % | 2.20 % |
 | Channel model's wake-up against the transistors, 0.15 V in | at most 15 % | 5.03 % | 1.21 % | 2.99 % | 5.82 % |
 | Channel model's error budget, sum of each term's worst | at most 12 mV | 8.36 mV | 7.89 mV | 8.63 mV | 9.15 mV |
 
-The specification holds the wake-up with 0.6 V in, the offset at tt and the model's wake-up with 0.6 V in. The project's own rows hold the wake-up and the model's wake-up with 0.15 V in, where `out` has furthest to fall from its power-down level, and the offset at the other three corners. The channel model's rows come from its own bench, which runs its block simulations on the same netlists. In the same run the sequencer's logic bench reports 0 failures and its reset test 0 unknown outputs, and the stock OpenROAD flow gives a worst setup slack of 12.76 ns and a worst hold slack of 0.0995 ns at a 20 ns clock with a 5 % derate, with no routing, antenna net or antenna pin violation. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum. The DC gain is a stretch row, gating nothing, and is missed; it reaches 73.5 dB with 0.6 V in at tt. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change.
+The specification holds the wake-up with 0.6 V in, the offset at tt and the model's wake-up with 0.6 V in. The project's own rows hold the wake-up and the model's wake-up with 0.15 V in, where `out` has furthest to fall from its power-down level, and the offset at the other three corners. The channel model's rows come from its own bench, which runs its block simulations on the same netlists. The scan modes' rows come from `bench/modes.sp`, which takes the co-simulated sequencer and the channel through a mask with gaps scanned twice, one channel sampled four times with its `sel` held, and a scan started from the buffer held on, into the scan bench's ADC. Their worst channels are those of the plain scan, so the figures are the same. In the same run the sequencer's logic bench passes its 21 cases with 0 failures and its reset test gives 0 unknown outputs, and the stock OpenROAD flow gives a worst setup slack of 10.50 ns and a worst hold slack of 0.103 ns at a 20 ns clock with a 5 % derate, with no routing, antenna net or antenna pin violation. `doc/datasheet.rst` gives every figure with its minimum, typical and maximum. The DC gain is a stretch row, gating nothing, and is missed; it reaches 73.5 dB with 0.6 V in at tt. The scan runs at 20 MHz with `wake_cycles` of 30 and `settle_cycles` of 20, so each `ready` comes 1.5 us after `en` or 1 us after a channel change.
 
 ### Layout
 
@@ -261,5 +263,6 @@ Decks never include `spice/core.spice`. `core`, `prot` and `tgate` are listed ce
 | `tgate_pfet_gate_on_sel.patch` | every transmission gate's pass pfet with its gate on `sel`, in the schematic and the layout's gate table | `input_leakage` at ff_hot |
 | `mirror_output_narrow.patch` | the mirror's M4 at 27 um against the 30 um of M3, in the schematic and the layout's size table | `model_budget` at every corner |
 | `seq_no_break.patch` | the sequencer's break cycle dropped | `logic_bench` |
+| `seq_next_skips_one.patch` | the search for a scan's next channel shifted one place too far, so that it skips the channel just above the current one | `logic_bench` |
 | `sel_tracks_crossed.patch` | the macro's `sel` tracks of rows 3 and 4 swapped, so that row 3's jog shorts `sel3` to `sel4` | LVS in `signoff/macro.toml` |
 | `vlim_on_vddh.patch` | whelkmux33's `vlim` tap of row 5 taken from the `vddh` pad, which shorts `vlim` to `vddh` | LVS in `signoff/macro33.toml` |
