@@ -5,13 +5,16 @@ import contextlib
 import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+sys.path.insert(0, os.path.join(HERE, "cases"))
 
+import make_modes_cases  # noqa: E402
 import measure  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "measure")
@@ -228,14 +231,25 @@ class Modes(unittest.TestCase):
     ORDER = [2, 5, 5]
     ARGUMENTS = ["--threshold", "0.9", "--wakes", "1", "--levels", ",".join(f"{level:g}" for level in LEVELS)]
 
+    # Write the synthetic runs for each test run, beside a scan case of the wrong width
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp(prefix="modes_cases_")
+        make_modes_cases.write_all(cls.folder)
+        shutil.copy(os.path.join(CASES, "scan_two_channels.txt"), cls.folder)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
     def run_case(self, name):
-        time, output, ready, ack, held, enable, *selects = measure.read_table(os.path.join(CASES, name), 14)
+        time, output, ready, ack, held, enable, *selects = measure.read_table(os.path.join(self.folder, name), 14)
         return time, output, ready, ack, held, enable, selects
 
     def command(self, name, *extra):
         """Exit status and printed lines of the modes command on one case."""
         printed = io.StringIO()
-        os.environ["SIGNOFF_DIR"] = CASES
+        os.environ["SIGNOFF_DIR"] = self.folder
         try:
             with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(io.StringIO()):
                 status = measure.main(["modes", name] + self.ARGUMENTS + list(extra))

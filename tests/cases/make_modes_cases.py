@@ -1,10 +1,6 @@
-#!/usr/bin/env python3
 # Synthetic mode runs for the measure tests
 
 import os
-
-HERE = os.path.dirname(os.path.abspath(__file__))
-FOLDER = os.path.join(HERE, "measure")
 
 VDD = 1.8
 EDGE = 1e-9
@@ -68,29 +64,24 @@ def value_at(points, moment):
     return points[-1][1]
 
 
-def write(name, order=ORDER, acks=(0, 1, 2)):
+def write(folder, name, order=ORDER, acks=(0, 1, 2)):
     """Write the merged table as ngspice's wrdata would."""
     waves = signals(order, acks)
     times = sorted({time for wave in waves for time, _ in wave} | {STOP})
     names = ["v(out)", "v(ready)", "v(ack)", "v(held)", "v(en)"] + [f"v(sel{channel})" for channel in range(8)]
-    with open(os.path.join(FOLDER, name), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
         for time in times:
             fields = [f"{time:.9e}"] + [f"{value_at(wave, time):.9e}" for wave in waves]
             handle.write(" " + " ".join(fields) + "\n")
 
 
-def main():
-    os.makedirs(FOLDER, exist_ok=True)
-    write("modes_three_samples.txt")
+def write_all(folder):
+    """Write the three runs that the measure tests read into `folder`."""
+    write(folder, "modes_three_samples.txt")
 
     # the second sample is taken on channel 4 where channel 5 was due
-    write("modes_wrong_channel.txt", order=(2, 4, 5))
+    write(folder, "modes_wrong_channel.txt", order=(2, 4, 5))
 
     # the ADC never takes the third sample
-    write("modes_missing_ack.txt", acks=(0, 1))
-    print("wrote a run of three samples, one on a wrong channel and one with an ack missing")
-
-
-if __name__ == "__main__":
-    main()
+    write(folder, "modes_missing_ack.txt", acks=(0, 1))
