@@ -234,7 +234,7 @@ To run the project's tests and then every sign-off configuration whole, which is
 
     make check
 
-`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate`, `prot33` and `limbias` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macros `whelkmux` and `whelkmux33` from them, with their LEFs in `build/lef/`. After a change to a macro or to one of its leaves, copy its LEF over the one in `lef/` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` and `doc/layout33.png` (each macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
+`make sizing` prints the gm/ID sizes of the core and the input pair's headroom window at every corner and at the crossings that bound it. `make layout` (part of `make all`) draws `core`, `prot`, `tgate`, `prot33` and `limbias` into `build/layout/CELL.gds`, each in its own Magic folder `build/layout/CELL/`, so `make -j` draws them side by side, then the macros `whelkmux` and `whelkmux33` from them, with their LEFs in `build/lef/`. After a change to a macro or to one of its leaves, copy its LEF over the one in `lef/` and commit it. Six targets stay outside CI: `make contract` re-derives the ADC contract's figures from scan, wake-up and channel-change runs at every corner and writes `doc/contract.rst`, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature and writes `doc/crossings.rst`, and whelkmux33's into `doc/crossings33.rst`, `make mismatch` runs 200 offset samples at tt and ss_cold and writes `doc/mismatch.rst`, `make noise` splits the channel's output noise by source at the four corners and writes `doc/noise.rst`, `make layout-png` redraws `doc/layout.png` and `doc/layout33.png` (each macro, with each block named) and `doc/core.png`, and `make plots` runs `signoff/whelkmux.toml` and the 200 samples again and redraws the datasheet's plots in `doc/plots/` (it installs matplotlib from PyPI into `build/plots/venv`). `SIGNOFF_JOBS=N` caps the cores of each run of `make crossings`, `make mismatch` and `make plots`. `make logic` runs the sequencer's logic bench and reset test into `build/logic`, as the `logic` bench does in sign-off, and `make flow` runs the sequencer through the stock flow into `build/flow`, as the `flow` bench does.
 
 ## Contents
 
