@@ -176,6 +176,13 @@ proc pads {instance side} {
     return $result
 }
 
+# Centre line of a made cell's gate pads on one side, in the cell's own frame
+proc pad_y {name side} {
+    global geometry
+    lassign [lindex $geometry($name,$side) 0] - y1 - y2
+    return [expr {($y1 + $y2) / 2}]
+}
+
 proc bbox {instance} {
     global geometry placed
     lassign $placed($instance) name x y

@@ -41,13 +41,6 @@ proc device {key side ring} {
     return $name
 }
 
-# Centre line of a cell's gate pads on one side
-proc pad_y {name side} {
-    global geometry
-    lassign [lindex $geometry($name,$side) 0] - y1 - y2
-    return [expr {($y1 + $y2) / 2}]
-}
-
 # Tie a gate bar to its net: vss down to the rail on metal1 (a bottom bar), any
 # other net through a via at the bar's left end and metal2 along the pad line to
 # its pad (a top bar). The via's metal1 stays level with the bar's lower edge, to

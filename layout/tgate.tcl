@@ -25,13 +25,6 @@ proc device {key side} {
     return [make_cell $model w $width l $length nf $count guard 0 topc $top botc [expr {!$top}]]
 }
 
-# Centre line of a cell's gate pads on one side
-proc pad_y {name side} {
-    global geometry
-    lassign [lindex $geometry($name,$side) 0] - y1 - y2
-    return [expr {($y1 + $y2) / 2}]
-}
-
 # Feed a gate at (x, y) from its net's bus
 proc feed {x y net} {
     global bus stops
