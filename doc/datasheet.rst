@@ -62,8 +62,8 @@ The analog channel has these pins.
      - drives the ADC's 2 pF sampling network
    * - ``ibias``
      - analog input
-     - 5 uA +-15 %, sunk
-     - from the chip's reference, opened while ``en`` is low
+     - 5 uA +-15 % with the resistor corner, sunk
+     - from the chip's reference, opened while ``en`` is low, with 0.5 pF or more on the pin for the wake-up figures
    * - ``en``
      - digital input
      - 1.8 V CMOS
@@ -149,10 +149,10 @@ Operating conditions
      - 
      - 
      - 10 kOhm
-   * - ``ibias``
-     - 4.25 uA
+   * - ``ibias``, with the resistor corner
+     - 4.25 uA (high)
      - 5 uA
-     - 5.75 uA
+     - 5.75 uA (low)
    * - Load on ``out``
      - 
      - 2 pF
@@ -163,6 +163,8 @@ Operating conditions
      - 50 MHz
 
 The figures below were simulated at four corners: tt (1.8 V, 27 C, 5 uA), ss_cold (1.62 V, -40 C, 4.25 uA), ss_hot (1.62 V, 125 C, 4.25 uA) and ff_hot (1.98 V, 125 C, 5.75 uA), with the kit's resistors and capacitors high at ss and low at ff. The bias reference in every testbench is a pfet_01v8 current source with 0.5 pF of pin capacitance, fed from its own supply, so that it saturates when the ``ibias`` pin opens.
+
+The +-15 % of ``ibias`` is the spread of a reference set by the kit's poly resistor, so it follows the resistor corner, 4.25 uA with the resistors high and 5.75 uA with them low, and the figures hold for such a reference. A low ``ibias`` with low resistors, a pairing that no testbench of the project runs, was seen to bring the phase margin under the specification's 55 deg at ff, 125 C. A trimmed reference, or one set otherwise, needs its own loop run.
 
 Operation
 ---------
@@ -274,6 +276,8 @@ Application notes
 - ``settle_cycles >= ceil(t_change * f_clk) + 1``, where t_change = 0.249 us is the channel change for a 0.45 V step through 10 kOhm at ss_cold.
 
 The rule gives ``wake_cycles`` 9 and ``settle_cycles`` 6 at 20 MHz, and 20 and 14 at 50 MHz. A run of the scan testbench at 50 MHz at ss_cold with these counts and 12 cycles of tracking gave a worst error at ``ready`` of 0.29 mV over all sixteen channels, the first at 0.15 V included (``make contract`` at commit b221c53, extracted core, ``doc/contract.rst``). The testbenches otherwise run at 20 MHz with ``wake_cycles`` 30 (1.5 us) and ``settle_cycles`` 20 (1 us). Adjacent channels of the scan testbench differ by 64 mV, and for such small steps the settle count can be as short as the ADC contract gives.
+
+t_wake and the counts hold for a reference like the testbenches', which saturates toward its own supply while ``ibias`` is open, with 0.5 pF or more on the pin. When ``en`` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise ``ready`` before ``out`` had settled. With such a reference, set ``wake_cycles`` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
 
 **Off inputs.** An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V. At 3.3 V it moves by 681 mV, with 90 uA into the pin (``signoff sim signoff/whelkmux.toml neighbour --corner ff_hot`` at commit d725162). Inputs that can reach the I/O supply need whelkmux33.
 
@@ -662,7 +666,7 @@ whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with 
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``vddh`` may come up before ``vdd`` and stay up while ``vdd`` is off. A sense of ``vddh`` devices in ``limbias``, which needs no bias, holds ``vlim`` at ``vss`` while ``vdd`` is low, so every limiter is off and every ``inner`` node is cut off from its pin. When ``vdd`` rises through about 1 V, the sense releases ``vlim`` and kicks the start-up of ``limbias``, and the limiters pass a signal a few microseconds after ``vdd`` is in its range. When ``vdd`` falls, ``vlim`` is held again before ``vdd`` drops below 0.6 V. The figures come from run G.
+``vddh`` may come up before ``vdd`` and stay up while ``vdd`` is off. A sense of ``vddh`` devices in ``limbias``, which needs no bias, holds ``vlim`` at ``vss`` while ``vdd`` is low, so every limiter is off and every ``inner`` node is cut off from its pin. When ``vdd`` rises through about 1 V, the sense releases ``vlim`` and kicks the start-up of ``limbias``. With every pin at ``vddh``, ``vlim`` is within 10 mV at most 9.76 us after ``vdd`` is in its range. With the pins in the signal range the eight limiters are on, and their gates load ``vlim`` while the start-up charges it, so the start-up is slower. After ``vdd`` dips to 0 V and returns with ``vddh`` kept and the pins in the signal range, a case that no testbench of the project runs, ``vlim`` was seen to take longer than the 20 us of the table below to come within 10 mV at ss_cold. Allow for this before the first conversion after ``vdd`` returns. When ``vdd`` falls, ``vlim`` is held again before ``vdd`` drops below 0.6 V. The figures come from run G.
 
 .. list-table::
    :header-rows: 1
@@ -693,13 +697,13 @@ Power-up and power-down
      - 0.957 V
      - 0.6 to 1.62 V
    * - ``vlim`` within 10 mV
-     - after ``vdd`` reaches 1.62 V with ``vddh`` already on, start-up node discharged
+     - after ``vdd`` reaches 1.62 V with ``vddh`` already on, every pin at ``vddh``, start-up node discharged
      - 5.36 us
      - 5.81 us
      - 9.76 us
      - 20 us max
    * - ``vlim`` within 10 mV
-     - after both supplies rise together in 2 us
+     - after both supplies rise together in 2 us, every pin in the signal range
      - 3.98 us
      - 7.19 us
      - 15.9 us
@@ -765,7 +769,7 @@ Every figure below comes from run G, and the specification's rows hold for whelk
 
 The voltage across the 1.8 V devices reaches 2.015 V at ff_hot, where ``vdd`` is itself 1.98 V. When the selected input falls back from ``vddh`` in 1 ns, ``muxout`` falls by 1.07 V and couples about 35 mV of undershoot for a few nanoseconds into the ``inner`` node of an off input held at 0 V. Three recorded attempts did not close the gap, and the row is held as out of reach. Keep inputs that may fail at ``vddh`` from falling faster than the rest of the system needs, and expect the same few tens of millivolts on a neighbour's ``inner`` node.
 
-Each drawn block is signed off on its own in run H: ``prot33`` (317 um2) with its limiter's on-resistance at ss_hot of 1.22 kOhm with ``vlim`` held at 1.60 V, ``limbias`` (2459 um2) with ``vlim`` within 10 mV 3.42 to 16.7 us after ``vdd`` reaches its range, and the macro (16465 um2) with the selected channel's shift of 0.28 uV at most for an off input at 3.3 V.
+Each drawn block is signed off on its own in run H: ``prot33`` (317 um2) with its limiter's on-resistance at ss_hot of 1.22 kOhm with ``vlim`` held at 1.60 V, ``limbias`` (2459 um2) with ``vlim`` within 10 mV 3.42 to 16.7 us after ``vdd`` reaches its range with eight limiter gates passing 0.3 V, and the macro (16465 um2) with the selected channel's shift of 0.28 uV at most for an off input at 3.3 V.
 
 Outside its input range, from the ``neighbour`` bench of run G, which sweeps one off input from -0.5 V to 3.6 V behind 10 kOhm beside channel 0 at 0.3 V:
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the next seven, a review of the plan for the variant's supply sequencing and its macro added the next five, and the same review of the sequencer's scan modes added the last one. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
+The plan of the channel was reviewed before design work by reviewers who had only the requirements and the plan, and the plan was fixed where they showed a failing case. A second reading of the plan, against the specification alone, added the next two entries, the runs at the crossings, with the ADC's sampling network and on the drawn core added the next ones, and a review of the plan for the drawn channel and the inputs up to 3.3 V, with the runs of the drawn channel, added the next seven, a review of the plan for the variant's supply sequencing and its macro added the next five, the same review of the sequencer's scan modes added the next one, and runs of the drawn macros outside the project's testbenches added the last one. The table gives each case, its severity, the fix now in the design, and the run or test that covers it. Figures named in the last column are listed in the README with the runs that made them.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +119,7 @@ The plan of the channel was reviewed before design work by reviewers who had onl
      - moderate
      - Only ``mask`` is sampled, at ``start`` and at the start of each repeated scan. ``repeat_scan`` is read as a level at a scan's last ``ack``, ``hold_on`` as a level at a scan's end and on every idle cycle, and a repeated scan whose mask is 0 ends as any scan ends.
      - The logic bench's cases ``hold_on_dropped_during_scan`` (mask 0x81), ``hold_on_dropped_while_idle``, ``repeat_dropped`` and ``mask_cleared_while_repeating``, and its monitor, which fails any cycle on which the buffer is on while idle after an edge that saw ``hold_on`` low (``logic_bench`` row).
+   * - The wake count rule, the ``ibias`` range and whelkmux33's start-up were stated without the pin capacitance, resistor corner and pin level that they need.
+     - moderate
+     - The README and the datasheet name those conditions.
+     - No testbench.

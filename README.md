@@ -68,9 +68,11 @@ An off input of whelkmux must stay within its own range too. With channel 0 at 0
 | `vdd`, `vss` | supply | 1.62 to 1.98 V | one supply for every block |
 | `in0` to `in7` | analog input | 0.15 to 0.6 V | source impedance up to 10 kOhm |
 | `out` | analog output | 0.15 to 0.6 V | drives the ADC's 2 pF sampling network |
-| `ibias` | analog input | 5 uA +-15 %, sunk | from the chip's reference, opened while `en` is low |
+| `ibias` | analog input | 5 uA +-15 % with the resistor corner, sunk | from the chip's reference, opened while `en` is low, with 0.5 pF or more on the pin for the wake-up figures |
 | `en` | digital input | 1.8 V CMOS | high: bias and OTA on; low: power-down and pre-charge |
 | `sel0` to `sel7` | digital input | 1.8 V CMOS | one-hot channel select, all low allowed |
+
+The +-15 % of `ibias` is the spread of a reference set by the kit's poly resistor, so it follows the resistor corner: 4.25 uA with the resistors high and 5.75 uA with them low, as at every corner and crossing of the testbenches. The figures hold for such a reference. A low `ibias` with low resistors, a pairing that no testbench of the project runs, was seen to bring the phase margin under the specification's 55 deg at ff, 125 C, so a trimmed reference or one set otherwise needs its own loop run.
 
 The sequencer `whelkmux_seq` has these ports.
 
@@ -116,6 +118,8 @@ The buffer recovers from the kick to within 1 mV in at most 233 ns (ss_cold), an
 
 For clocks up to 50 MHz, `wake_cycles >= ceil(t_wake * f_clk) + 1` and `settle_cycles >= ceil(t_change * f_clk) + 1`, where t_wake = 0.373 us and t_change = 0.249 us are the worst wake-up and channel change over the input range, both at ss_cold. The wake-up is slowest with a low input, because `out` rests near 0.53 V in power-down at ss_cold and must fall further to 0.15 V. At 50 MHz the rule gives 20 and 14, and a scan at ss_cold with these counts and 12 cycles of tracking gave a worst error at `ready` of 0.29 mV.
 
+t_wake and the counts hold for a reference like the testbenches', a pfet_01v8 current source from its own supply that saturates toward that supply while `ibias` is open, with 0.5 pF or more on the pin. When `en` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise `ready` before `out` had settled. With such a reference, set `wake_cycles` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
+
 These figures come from `make contract` at commit b221c53, with the extracted core and the other cells from their schematics, and `doc/contract.rst` gives them at every corner. They hold for an ADC whose switch stays open while the channel changes. An ADC that closes its switch before the next `ready` loads the channel change with 2 pF and needs its own run.
 
 ## whelkmux33: inputs up to vddh
@@ -148,8 +152,10 @@ Every other port is as in whelkmux.
 | `vdd` held at 0 V, `vddh` up, every pin at `vddh` behind 10 kOhm | at most 7.3 nA into `vdd` (ff_hot), and `vlim` at `vss` |
 | `vdd` rising | `vlim` released at 0.87 to 1.07 V of `vdd` |
 | `vdd` falling | `vlim` held again at 0.76 to 0.96 V of `vdd` |
-| `vdd` rising after `vddh`, start-up node discharged | `vlim` within 10 mV 5.4 to 9.8 us after `vdd` reaches 1.62 V |
-| both supplies rising together in 2 us | `vlim` within 10 mV 4.0 to 15.9 us after the ramps |
+| `vdd` rising after `vddh`, every pin at `vddh`, start-up node discharged | `vlim` within 10 mV 5.4 to 9.8 us after `vdd` reaches 1.62 V |
+| both supplies rising together in 2 us, every pin in the signal range | `vlim` within 10 mV 4.0 to 15.9 us after the ramps |
+
+With the pins in the signal range the eight limiters are on, and their gates load `vlim` while the start-up charges it, so the start-up after `vdd` rises is slower than with every pin at `vddh`. After `vdd` dips to 0 V and returns with `vddh` kept and the pins in the signal range, a case that no testbench of the project runs, `vlim` was seen to take longer than the 20 us of the release row below to come within 10 mV at ss_cold. Allow for this before the first conversion after `vdd` returns.
 
 ### Results
 
@@ -162,8 +168,8 @@ The figures below come from `signoff run signoff/whelkmux33.toml` at commit 131e
 | Current into a pin at `vddh` | at most 1 uA | 0.06 nA | 0.04 nA | 1.06 nA | 4.83 nA |
 | Highest voltage across a 1.8 V device, an off and then the selected input at `vddh` | at most 1.98 V | 1.832 V | 1.649 V | 1.646 V | 2.015 V, missed |
 | Channel change to 0.15 V after the selected input was at `vddh` | at most 1 us | 0.251 us | 0.297 us | 0.290 us | 0.247 us |
-| `vlim` within 10 mV after both supplies ramp up in 2 us | at most 20 us | 7.19 us | 15.9 us | 11.7 us | 3.98 us |
-| `vlim` within 10 mV after `vdd` reaches its range with `vddh` already up | at most 20 us | 5.81 us | 9.76 us | 6.49 us | 5.36 us |
+| `vlim` within 10 mV after both supplies ramp up in 2 us, every pin in the signal range | at most 20 us | 7.19 us | 15.9 us | 11.7 us | 3.98 us |
+| `vlim` within 10 mV after `vdd` reaches its range with `vddh` already up, every pin at `vddh` | at most 20 us | 5.81 us | 9.76 us | 6.49 us | 5.36 us |
 | Current into `vdd` held at 0 V, every pin at `vddh` | at most 1 uA | 0.003 nA | under 0.001 nA | 2.41 nA | 7.27 nA |
 | `vdd` at which `vlim` is released, rising at 50 mV/us | 0.6 to 1.62 V | 0.982 V | 1.068 V | 0.890 V | 0.868 V |
 | `vdd` at which `vlim` is held again, falling at 50 mV/us | 0.6 to 1.62 V | 0.875 V | 0.957 V | 0.763 V | 0.758 V |
@@ -195,7 +201,7 @@ Each drawn block has a configuration of kind analog with one row on that block a
 | Configuration | Area | Wiring | LVS | Row | Limit | Figure |
 |---|---|---|---|---|---|---|
 | `signoff/prot33.toml` | 317 um2 | 27.5 fF | 4 devices, 6 ports | limiter's on-resistance from 0.15 to 0.6 V with `vlim` held at 1.60 V, ss_hot | at most 2 kOhm | 1.22 kOhm |
-| `signoff/limbias.toml` | 2459 um2 | 462 fF | 34 devices, 4 ports | `vlim` within 10 mV after `vdd` reaches its range with `vddh` up, every corner | at most 20 us | 3.42 to 16.7 us (11.6 at tt) |
+| `signoff/limbias.toml` | 2459 um2 | 462 fF | 34 devices, 4 ports | `vlim` within 10 mV after `vdd` reaches its range with `vddh` up, eight limiter gates passing 0.3 V, every corner | at most 20 us | 3.42 to 16.7 us (11.6 at tt) |
 | `signoff/macro33.toml` | 16465 um2 | 1345 fF | 117 devices, 22 ports | selected channel's shift, one off input at 3.3 V, every corner | at most 1 mV | 0.28 uV at most |
 
 `bench/prot33_ron.sp` holds `vlim` at 1.60 V, 20 mV under the 1.620 V that `limbias` gives at ss_hot, because only `prot33` is listed in its configuration. The macro's LVS compares its flattened extraction with the SPICE levels over the leaves' LVS views (`build/lvs/whelkmux33.spice`), its LEF passes signoff's `lef` check, and `[[rebuilt]]` compares the committed LEF with the built one. The planted fault `tests/faults/vlim_on_vddh.patch` drops row 5's `vlim` tap onto the `vddh` pad, and LVS of `signoff/macro33.toml` catches it.
