@@ -164,7 +164,7 @@ Operating conditions
 
 The figures below were simulated at four corners: tt (1.8 V, 27 C, 5 uA), ss_cold (1.62 V, -40 C, 4.25 uA), ss_hot (1.62 V, 125 C, 4.25 uA) and ff_hot (1.98 V, 125 C, 5.75 uA), with the kit's resistors and capacitors high at ss and low at ff. The bias reference in every testbench is a pfet_01v8 current source with 0.5 pF of pin capacitance, fed from its own supply, so that it saturates when the ``ibias`` pin opens.
 
-The +-15 % of ``ibias`` is the spread of a reference set by the kit's poly resistor, so it follows the resistor corner, 4.25 uA with the resistors high and 5.75 uA with them low, and the figures hold for such a reference. A low ``ibias`` with low resistors, a pairing that no testbench of the project runs, was seen to bring the phase margin under the specification's 55 deg at ff, 125 C. A trimmed reference, or one set otherwise, needs its own loop run.
+The +-15 % of ``ibias`` is the spread of a reference set by the kit's poly resistor, so it follows the resistor corner as in the table above, and the figures hold for such a reference. A low ``ibias`` with low resistors, a pairing that no testbench of the project runs, was seen to bring the phase margin under the specification's 55 deg at ff, 125 C. A trimmed reference, or one set otherwise, needs its own loop run.
 
 Operation
 ---------
@@ -277,7 +277,7 @@ Application notes
 
 The rule gives ``wake_cycles`` 9 and ``settle_cycles`` 6 at 20 MHz, and 20 and 14 at 50 MHz. A run of the scan testbench at 50 MHz at ss_cold with these counts and 12 cycles of tracking gave a worst error at ``ready`` of 0.29 mV over all sixteen channels, the first at 0.15 V included (``make contract`` at commit b221c53, extracted core, ``doc/contract.rst``). The testbenches otherwise run at 20 MHz with ``wake_cycles`` 30 (1.5 us) and ``settle_cycles`` 20 (1 us). Adjacent channels of the scan testbench differ by 64 mV, and for such small steps the settle count can be as short as the ADC contract gives.
 
-t_wake and the counts hold for a reference like the testbenches', which saturates toward its own supply while ``ibias`` is open, with 0.5 pF or more on the pin. When ``en`` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise ``ready`` before ``out`` had settled. With such a reference, set ``wake_cycles`` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
+t_wake and the counts hold for a reference like the testbenches', which saturates toward its own supply while ``ibias`` is open, with 0.5 pF or more on the pin. When ``en`` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise ``ready`` before ``out`` had settled. With less pin capacitance, set ``wake_cycles`` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
 
 **Off inputs.** An off input of whelkmux must stay within its own range too. With channel 0 at 0.3 V and one off input swept behind 10 kOhm at ff_hot, where the off gate's pfet leaks most, channel 0 stays within 1 mV while that input lies between -0.28 V and 1.92 V. At 3.3 V it moves by 681 mV, with 90 uA into the pin (``signoff sim signoff/whelkmux.toml neighbour --corner ff_hot`` at commit d725162). Inputs that can reach the I/O supply need whelkmux33.
 
@@ -666,7 +666,7 @@ whelkmux33 is delivered as one macro, ``whelkmux33``, 137.3 um by 119.9 um with 
 Power-up and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``vddh`` may come up before ``vdd`` and stay up while ``vdd`` is off. A sense of ``vddh`` devices in ``limbias``, which needs no bias, holds ``vlim`` at ``vss`` while ``vdd`` is low, so every limiter is off and every ``inner`` node is cut off from its pin. When ``vdd`` rises through about 1 V, the sense releases ``vlim`` and kicks the start-up of ``limbias``. With every pin at ``vddh``, ``vlim`` is within 10 mV at most 9.76 us after ``vdd`` is in its range. With the pins in the signal range the eight limiters are on, and their gates load ``vlim`` while the start-up charges it, so the start-up is slower. After ``vdd`` dips to 0 V and returns with ``vddh`` kept and the pins in the signal range, a case that no testbench of the project runs, ``vlim`` was seen to take longer than the 20 us of the table below to come within 10 mV at ss_cold. Allow for this before the first conversion after ``vdd`` returns. When ``vdd`` falls, ``vlim`` is held again before ``vdd`` drops below 0.6 V. The figures come from run G.
+``vddh`` may come up before ``vdd`` and stay up while ``vdd`` is off. A sense of ``vddh`` devices in ``limbias``, which needs no bias, holds ``vlim`` at ``vss`` while ``vdd`` is low, so every limiter is off and every ``inner`` node is cut off from its pin. When ``vdd`` rises through about 1 V, the sense releases ``vlim`` and kicks the start-up of ``limbias``. The table below gives the start-up time with every pin at ``vddh``. With the pins in the signal range the eight limiters are on, and their gates load ``vlim`` while the start-up charges it, so the start-up is slower. After ``vdd`` dips to 0 V and returns with ``vddh`` kept and the pins in the signal range, a case that no testbench of the project runs, ``vlim`` was seen to take longer than the 20 us of the table below to come within 10 mV at ss_cold. Allow for this before the first conversion after ``vdd`` returns. When ``vdd`` falls, ``vlim`` is held again before ``vdd`` drops below 0.6 V. The figures come from run G.
 
 .. list-table::
    :header-rows: 1

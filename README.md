@@ -118,7 +118,7 @@ The buffer recovers from the kick to within 1 mV in at most 233 ns (ss_cold), an
 
 For clocks up to 50 MHz, `wake_cycles >= ceil(t_wake * f_clk) + 1` and `settle_cycles >= ceil(t_change * f_clk) + 1`, where t_wake = 0.373 us and t_change = 0.249 us are the worst wake-up and channel change over the input range, both at ss_cold. The wake-up is slowest with a low input, because `out` rests near 0.53 V in power-down at ss_cold and must fall further to 0.15 V. At 50 MHz the rule gives 20 and 14, and a scan at ss_cold with these counts and 12 cycles of tracking gave a worst error at `ready` of 0.29 mV.
 
-t_wake and the counts hold for a reference like the testbenches', a pfet_01v8 current source from its own supply that saturates toward that supply while `ibias` is open, with 0.5 pF or more on the pin. When `en` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise `ready` before `out` had settled. With such a reference, set `wake_cycles` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
+t_wake and the counts hold for a reference like the testbenches', a pfet_01v8 current source from its own supply that saturates toward that supply while `ibias` is open, with 0.5 pF or more on the pin. When `en` rises, the charge on the pin's capacitance starts the bias, so with less capacitance the bias starts later. With 0.05 pF at ss_cold and 50 MHz, a case that no testbench of the project runs, the rule's counts were seen to raise `ready` before `out` had settled. With less pin capacitance, set `wake_cycles` to cover the specification's 1.5 us, or take t_wake from a wake-up run with your own reference.
 
 These figures come from `make contract` at commit b221c53, with the extracted core and the other cells from their schematics, and `doc/contract.rst` gives them at every corner. They hold for an ADC whose switch stays open while the channel changes. An ADC that closes its switch before the next `ready` loads the channel change with 2 pF and needs its own run.
 
